@@ -1,0 +1,70 @@
+# Roscoa build, simulation and sign-off
+
+CELLS     := doccii cmfb quad vcm tune agc outbuf bias
+CONFIGS   := $(wildcard signoff/*.toml)
+BUILD     := build
+NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
+PYTHON    ?= python3
+export PDK_ROOT ?= /opt/pdk
+
+# xschem wants a writable home with .xschem in it; CI may run with an empty HOME
+XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem-home
+XSCHEMRC    := $(BUILD)/xschemrc
+
+.PHONY: all netlist schematics check-schematics sim test pytest signoff pending clean
+
+all: netlist
+
+# SCHEMATICS
+# cells/*.sch and *.sym are typed out from cells/*.cir by tools/cir2sch.py and committed
+schematics:
+	$(PYTHON) tools/cir2sch.py $(CELLS:%=cells/%.cir)
+
+check-schematics:
+	rm -rf $(BUILD)/schcheck && mkdir -p $(BUILD)/schcheck
+	cp $(CELLS:%=cells/%.cir) $(BUILD)/schcheck/
+	$(PYTHON) tools/cir2sch.py $(CELLS:%=$(BUILD)/schcheck/%.cir)
+	for cell in $(CELLS); do \
+	  cmp -s cells/$$cell.sch $(BUILD)/schcheck/$$cell.sch && cmp -s cells/$$cell.sym $(BUILD)/schcheck/$$cell.sym \
+	  || { echo "cells/$$cell.sch or .sym is stale: run make schematics"; exit 1; }; done
+
+# NETLISTS
+$(XSCHEMRC):
+	mkdir -p $(BUILD) $(XSCHEM_HOME)/.xschem
+	printf 'source $$env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc\nset top_is_subckt 1\nappend XSCHEM_LIBRARY_PATH :%s\n' "$(CURDIR)/cells" > $@
+
+$(BUILD)/netlist/%.spice: cells/%.sch cells/%.sym $(XSCHEMRC)
+	mkdir -p $(BUILD)/netlist
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/$(BUILD)/netlist -N $*.spice cells/$*.sch > $(BUILD)/netlist/$*.log 2>&1
+	$(PYTHON) tools/check_netlist.py cells/$*.cir $@
+
+# the SPICE levels and benches include every leaf netlist through this one file
+$(BUILD)/netlist/cells.spice: $(NETLISTS)
+	cat $^ > $@
+
+netlist: check-schematics $(BUILD)/netlist/cells.spice
+
+# SIMULATION
+sim: netlist
+	mkdir -p $(BUILD)/sim
+	cd $(BUILD)/sim && cp ../../tools/spiceinit .spiceinit && ngspice -b ../../benches/osc_hand.sp > osc.log 2>&1
+	$(PYTHON) tools/plot_osc.py $(BUILD)/sim/mid.txt doc/osc_tt.png
+
+# TESTS AND SIGN-OFF
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: netlist pytest signoff pending
+
+clean:
+	rm -rf $(BUILD)
