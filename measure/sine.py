@@ -159,6 +159,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=10, help="whole cycles in a window")
     parser.add_argument("--frequency-only", metavar="NAME", help="print only the frequency in MHz under this name")
     parser.add_argument("--enable", type=float, help="time of the EN edge, for t90_us")
+    parser.add_argument("--rise-share", type=float, default=0.9, help="share of the final amplitude for the rise time")
+    parser.add_argument("--rise-name", default="t90_us", help="name under which the rise time is printed")
     parser.add_argument("--spread-cycles", type=int, default=0, help="cycles over which to take the amplitude spread")
     options = parser.parse_args(argv)
     try:
@@ -181,8 +183,9 @@ def main(argv=None):
         if options.spread_cycles:
             lines["spread_pct"] = worst([spread(time, inphase, options.spread_cycles), spread(time, quadrature, options.spread_cycles)])
         if options.enable is not None:
-            lines["t90_us"] = 1e6 * max(rise_time(time, inphase, figures["amp_i"], options.enable),
-                                        rise_time(time, quadrature, figures["amp_q"], options.enable))
+            lines[options.rise_name] = 1e6 * max(
+                rise_time(time, inphase, figures["amp_i"], options.enable, options.rise_share),
+                rise_time(time, quadrature, figures["amp_q"], options.enable, options.rise_share))
     except BadRecord as error:
         print(f"sine.py: error: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,39 @@
+* mc: one mismatch sample of Roscoa at VTUNE = 1.0 V, offsets, quadrature and amplitude
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.include "../build/netlist/cells.spice"
+.include "../spice/coa.spice"
+.include "../spice/core.spice"
+.include "../spice/roscoa.spice"
+.param vdd=1.8
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+RMIDA vbench vmid 20k
+RMIDB vmid 0 20k
+CMID vmid 0 100p
+ESET vsetx 0 vmid 0 1
+VSETOFF vsets vsetx 0.15
+RSET vsets vset 10k
+VTUNE vtunes 0 1.0
+RTUNE vtunes vtune 10k
+IBIAS vbench ibias 10u
+RBIAS vbench ibias 10meg
+CBIAS vbench ibias 1p
+VEN ens 0 pwl(0 0 1u 0 1.002u {vdd})
+REN ens en 1k
+
+XIP vdd 0 en ibias vmid vset vtune outi outq roscoa
+CLI outi 0 2p
+CLQ outq 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 60u 0 10n
+linearize v(outi) v(outq) v(vmid)
+let di = v(outi) - v(vmid)
+let dq = v(outq) - v(vmid)
+wrdata mc.txt di dq
+.endc
+.end

@@ -1,0 +1,39 @@
+* Roscoa oscillator core: COA all-pass section cascaded with a COA integrator, balanced
+.subckt core VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2
+
+* ALL-PASS SECTION
+XCOA1 VDD VSS P1 N1 V1P V1N VCM IBD1 IBD2 IBD3 IBC1 coa
+* R1 crossed, so it subtracts G1 V2 from the all-pass input
+XR1 V2N V2P P1 N1 VC1 VC2 VSS quad
+XR3 V1N V1P P1 N1 VC1 VC2 VSS quad
+* 2 pF a side, bottom plates on the virtual grounds
+XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+
+* INTEGRATOR
+XCOA2 VDD VSS P2 N2 V2P V2N VCM IBD4 IBD5 IBD6 IBC2 coa
+* VG4 trims G4 around G, which holds the oscillation condition
+XR4 V1P V1N P2 N2 VC1 VG4 VSS quad
+XC4P V2N P2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC4N V2P N2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+
+* START-UP KICK
+* The balanced core has no differential excitation of its own in simulation or on a well-matched
+* chip, so the delayed-enable edge puts about 110 fC into one all-pass input. The twin on N1
+* keeps the two inputs equally loaded.
+XCKP KICK P1 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
+XCKN VSS N1 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
+
+* WIRE LOADS
+* MIM bottom plates to substrate, about 5% of 2 pF, on the virtual grounds
+Cwire_P1 P1 VSS 200f
+Cwire_N1 N1 VSS 200f
+Cwire_P2 P2 VSS 100f
+Cwire_N2 N2 VSS 100f
+Cwire_V1P V1P VSS 20f
+Cwire_V1N V1N VSS 20f
+Cwire_V2P V2P VSS 20f
+Cwire_V2N V2N VSS 20f
+.ends core
