@@ -34,8 +34,8 @@ set wr_singlescale
 set wr_vecnames
 
 * settled run at mid tuning
-tran 5n 80u 0 10n
-meas tran idd avg i(vdd) from=60u to=80u
+tran 5n 120u 0 10n
+meas tran idd avg i(vdd) from=100u to=120u
 let idd_ua = -1e6 * idd
 print idd_ua
 linearize v(outi) v(outq) v(vmid)

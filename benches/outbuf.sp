@@ -8,6 +8,7 @@ outbuf testbench: gain, phase, distortion, offset, supply and loop margins
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IIB ib 0 5u
+VENDLY endly 0 {vdd}
 VREF vref 0 {vdd}
 RM1 vref vmid 20k
 RM2 vmid 0 20k
@@ -22,7 +23,7 @@ RN inn_src inn 1k
 CP inp 0 50f
 CN inn 0 50f
 
-XBUF vdd 0 inp inn vmid out ib outbuf
+XBUF vdd 0 inp inn vmid out endly ib outbuf
 CL out 0 2p
 
 .control
@@ -35,9 +36,25 @@ print offset_mv
 meas tran idd avg i(VDD) from=10u to=20u
 let idd_ua = -idd*1e6
 print idd_ua
-linearize vout
-fourier 1meg vout
-let thd_pct = 0
+
+* Harmonics 1 to 9 by correlation over the last five periods
+let index = 1
+let distortion = 0
+while index < 10
+  let cosine = vout*cos(2*pi*1e6*index*time)
+  let sine = vout*sin(2*pi*1e6*index*time)
+  meas tran in_phase integ cosine from=15u to=20u
+  meas tran quadrature integ sine from=15u to=20u
+  let harmonic = sqrt(in_phase^2 + quadrature^2)*2/5u
+  if index = 1
+    let fundamental = harmonic
+  else
+    let distortion = distortion + harmonic^2
+  end
+  let index = index + 1
+end
+let thd_pct = 100*sqrt(distortion)/fundamental
+print thd_pct
 meas tran out_max max vout from=19u to=20u
 meas tran out_min min vout from=19u to=20u
 let out_pk_mv = (out_max - out_min)*500
@@ -49,8 +66,6 @@ let gain_mag = mag(gain)
 meas ac gain_1m find gain_mag at=1meg
 let gain_err_pct = 100*(gain_1m - 1)
 print gain_err_pct
-meas ac gain_100k find gain_mag at=100k
-print gain_100k
 let phase = 180/pi*cph(gain)
 meas ac phase_deg find phase at=1meg
 print phase_deg

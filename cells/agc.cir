@@ -86,8 +86,12 @@ XCI INT VSS sky130_fd_pr__cap_mim_m3_1 W=85 L=85 MF=1 m=1
 XCP VG4 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 
 * PRESET
-* holds VG4 and the integrator at VPRE while ENDLY is low
-XMP1 VG4 ENDLY VPRE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* While ENDLY is low the integrator is held at VPRE and VG4 is pulled above VC2, which keeps the
+* core damped (G4 about 0.7 G) while tune settles. The core's own offsets then can't grow into a
+* start-up burst that the fast attack would answer by killing the oscillation.
+XMP1 VG4 ENDLY HOLDUP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to RZ, so VG4 sits halfway between VC1 and VPRE, about VC2 + 25 mV, during the hold
+XRH VC1 HOLDUP VSS sky130_fd_pr__res_high_po_0p35 L=250 mult=1 m=1
 XMP2 INT ENDLY VPRE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * Discharges the peak hold while ENDLY is low. Without it the hold capacitor is left high from
 * the time the bias was off, and the first error after release drives VG4 to the high clamp.

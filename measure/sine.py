@@ -134,12 +134,15 @@ def spread(time, signal, cycles):
 
 
 def rise_time(time, signal, final, since, share=0.9):
-    """Time from `since` to the middle of the first cycle whose amplitude reaches share x final."""
+    """Time from `since` to the middle of the first cycle from which on the amplitude stays at or
+    above share x final. Cycles of start-up disturbance before it are passed over."""
     middles, amplitudes = cycle_amplitudes(time, signal)
-    reached = numpy.nonzero(amplitudes >= share * final)[0]
-    if not len(reached):
-        raise BadRecord(f"the amplitude never reaches {share:.0%} of {final:.4g}")
-    return float(middles[reached[0]] - since)
+    low = numpy.nonzero(amplitudes < share * final)[0]
+    if not len(low):
+        raise BadRecord(f"the amplitude is never below {share:.0%} of {final:.4g}, so there is no rise")
+    if low[-1] == len(amplitudes) - 1:
+        raise BadRecord(f"the amplitude ends below {share:.0%} of {final:.4g}")
+    return float(middles[low[-1] + 1] - since)
 
 
 def worst(values, low=None, high=None):

@@ -13,6 +13,6 @@ XCORE VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N ENDLY IBD1 IBD2 IBD3 IBD4 IBD5 IBD
 XAGC VDD VSS ENDLY OUTI OUTQ VSET VMID VC1 VPRE VG4 IBA agc
 
 * OUTPUTS
-XOBI VDD VSS V1P V1N VMID OUTI IBO1 outbuf
-XOBQ VDD VSS V2P V2N VMID OUTQ IBO2 outbuf
+XOBI VDD VSS V1P V1N VMID OUTI ENDLY IBO1 outbuf
+XOBQ VDD VSS V2P V2N VMID OUTQ ENDLY IBO2 outbuf
 .ends roscoa

@@ -113,3 +113,12 @@ def test_short_run_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     code, figures, _ = run(tmp_path / "none.txt")
     assert code != 0 and figures == {}
+
+
+def test_rise_time_passes_over_start_burst(tmp_path):
+    record = tmp_path / "burst.txt"
+    shape = lambda time: numpy.where(time < 3e-6, 1.5, numpy.where(time < 10e-6, 0.01, 1 - numpy.exp(-(time - 10e-6) / 2e-6)))  # noqa: E731
+    pairs.write(record, *pairs.pair(cycles=40, envelope=shape))
+    code, figures, _ = run(record, "--cycles", "5", "--enable", "0")
+    assert code == 0
+    assert figures["t90_us"] == pytest.approx(10 + 2 * math.log(10), abs=1.0)

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Plot the last cycles of OUTI and OUTQ and their spectrum from the osc bench's record."""
+
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+sys.path.insert(0, __file__.rsplit("/", 2)[0] + "/measure")
+import sine  # noqa: E402
+
+
+def main(record, picture, title):
+    time, inphase, quadrature = sine.read(record)
+    crossings = sine.rising_crossings(time, inphase)
+    start, stop = crossings[-21], crossings[-1]
+    keep = (time >= start) & (time < stop)
+    figure, (waves, spectrum) = plt.subplots(2, 1, figsize=(7, 6))
+
+    # WAVEFORMS
+    last = time >= crossings[-4]
+    waves.plot(1e6 * time[last], 1e3 * inphase[last], label="OUTI - VMID")
+    waves.plot(1e6 * time[last], 1e3 * quadrature[last], label="OUTQ - VMID")
+    waves.set_xlabel("time (us)")
+    waves.set_ylabel("mV")
+    waves.legend(loc="upper right")
+    waves.grid(True)
+
+    # SPECTRUM
+    for signal, name in ((inphase, "OUTI"), (quadrature, "OUTQ")):
+        part = signal[keep] - numpy.mean(signal[keep])
+        window = numpy.hanning(len(part))
+        magnitude = numpy.abs(numpy.fft.rfft(part * window)) * 2 / numpy.sum(window)
+        frequency = numpy.fft.rfftfreq(len(part), time[1] - time[0])
+        spectrum.plot(1e-6 * frequency, 20 * numpy.log10(numpy.maximum(magnitude, 1e-9)), label=name)
+    spectrum.set_xlim(0, 10)
+    spectrum.set_ylim(-120, 0)
+    spectrum.set_xlabel("frequency (MHz)")
+    spectrum.set_ylabel("dBV")
+    spectrum.legend(loc="upper right")
+    spectrum.grid(True)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=80)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:4])
