@@ -44,7 +44,7 @@ let late_vcm = vecmax(time * (abs(v(xip.vcm) - final_vcm) gt 0.01 * final_vcm))
 let late_vc1 = vecmax(time * (abs(v(xip.vc1) - final_vc1) gt 0.01 * final_vc1))
 let late_vc2 = vecmax(time * (abs(v(xip.vc2) - final_vc2) gt 0.01 * final_vc2))
 let late_nbc = vecmax(time * (abs(v(xip.xbias.nbc) - final_nbc) gt 0.01 * final_nbc))
-compose late values late_vcm late_vc1 late_vc2 late_nbc
+compose late values $&late_vcm $&late_vc1 $&late_vc2 $&late_nbc
 let t_ready_us = 1e6 * (vecmax(late) - 1e-6)
 print t_ready_us
 
@@ -60,7 +60,7 @@ let late_vcm = vecmax(time * (abs(v(xip.vcm) - final_vcm) gt 0.01 * final_vcm))
 let late_vc1 = vecmax(time * (abs(v(xip.vc1) - final_vc1) gt 0.01 * final_vc1))
 let late_vc2 = vecmax(time * (abs(v(xip.vc2) - final_vc2) gt 0.01 * final_vc2))
 let late_nbc = vecmax(time * (abs(v(xip.xbias.nbc) - final_nbc) gt 0.01 * final_nbc))
-compose late values late_vcm late_vc1 late_vc2 late_nbc
+compose late values $&late_vcm $&late_vc1 $&late_vc2 $&late_nbc
 let t_ready_us = 1e6 * (vecmax(late) - 5e-6)
 print t_ready_us
 linearize v(outi) v(outq) v(vmid)

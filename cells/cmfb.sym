@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 140 60 140 {}
-L 4 -60 0 -60 140 {}
-L 4 60 0 60 140 {}
+L 4 -60 180 60 180 {}
+L 4 -60 0 -60 180 {}
+L 4 60 0 60 180 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
 L 7 -80 20 -60 20 {}
 T {VDD} -55 14 0 0 0.2 0.2 {}
@@ -26,8 +26,14 @@ T {ON} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=VCM dir=inout}
 L 7 -80 100 -60 100 {}
 T {VCM} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=IB dir=inout}
+B 5 -82.5 117.5 -77.5 122.5 {name=YB dir=inout}
 L 7 -80 120 -60 120 {}
-T {IB} -55 114 0 0 0.2 0.2 {}
-T {@symname} -55 145 0 0 0.3 0.3 {}
+T {YB} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=REF dir=inout}
+L 7 -80 140 -60 140 {}
+T {REF} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=IB dir=inout}
+L 7 -80 160 -60 160 {}
+T {IB} -55 154 0 0 0.2 0.2 {}
+T {@symname} -55 185 0 0 0.3 0.3 {}
 T {@name} -55 -25 0 0 0.3 0.3 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 160 60 160 {}
-L 4 -60 0 -60 160 {}
-L 4 60 0 60 160 {}
+L 4 -60 200 60 200 {}
+L 4 -60 0 -60 200 {}
+L 4 60 0 60 200 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
 L 7 -80 20 -60 20 {}
 T {VDD} -55 14 0 0 0.2 0.2 {}
@@ -29,8 +29,14 @@ T {ZP} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ZN dir=inout}
 L 7 -80 120 -60 120 {}
 T {ZN} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=IB dir=inout}
+B 5 -82.5 137.5 -77.5 142.5 {name=XREF dir=inout}
 L 7 -80 140 -60 140 {}
-T {IB} -55 134 0 0 0.2 0.2 {}
-T {@symname} -55 165 0 0 0.3 0.3 {}
+T {XREF} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=YREF dir=inout}
+L 7 -80 160 -60 160 {}
+T {YREF} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=IB dir=inout}
+L 7 -80 180 -60 180 {}
+T {IB} -55 174 0 0 0.2 0.2 {}
+T {@symname} -55 205 0 0 0.3 0.3 {}
 T {@name} -55 -25 0 0 0.3 0.3 {}

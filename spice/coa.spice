@@ -1,14 +1,16 @@
 .subckt coa VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4
+
 * INPUT CONVEYORS
-* The spare outputs feed OP and ON. They carry the input conveyors' divider current, which
-* cancels that of the output conveyor and centres the gain node G on VCM.
-XD1 VDD VSS VCM P ON G IB1 doccii
-XD2 VDD VSS VCM N G OP IB2 doccii
+* XREF tied to X and YREF tied to Y leave the degeneration resistor and the compensation
+* capacitor of the input conveyors without current. YB, from the replica loop in the
+* common-mode cell, holds P and N at VCM. The spare Z outputs go to VDD, because into OP and
+* ON they would turn common-mode input current into differential output.
+XD1 VDD VSS YB P VDD G P YB IB1 doccii
+XD2 VDD VSS YB N G VDD N YB IB2 doccii
 
 * OUTPUT CONVEYOR
-* X3 is left open on purpose: the divider inside the cell is the degeneration.
-XD3 VDD VSS G X3 OP ON IB3 doccii
+XD3 VDD VSS G X3 OP ON REF VSS IB3 doccii
 
-* COMMON MODE
-XCM VDD VSS OP ON VCM IB4 cmfb
+* COMMON MODE AND REFERENCE
+XCM VDD VSS OP ON VCM YB REF IB4 cmfb
 .ends

@@ -1,0 +1,79 @@
+# Roscoa
+
+Roscoa is a tunable quadrature sine source on SKY130 at 1.8 V, for the excitation and the I/Q
+demodulation reference of an inductive-proximity and capacitive sensor chip. OUTI and OUTQ sit at
+mid-rail with 150 mV peak each, nominally 1 MHz, tuned from 0.8 to 1.25 MHz by VTUNE.
+
+The core is a balanced current-operational-amplifier (COA) MOS-C all-pass section cascaded with a
+COA integrator. Every resistor is a quad of four nfet_01v8_lvt in triode, driven differentially
+between COA virtual grounds so that even orders cancel, and every capacitor is a 2 pF MIM a side.
+The loop oscillates at w = G/C. A master loop in `tune` forces a replica quad to
+(VTUNE - V0)/Rt, so mobility drops out of the frequency. An amplitude loop reads OUTI and OUTQ
+and sets the lower gate of R4, which holds the oscillation condition.
+
+```
+ VTUNE --> tune (replica quad, Rt) --VC1, VC2, VPRE--+
+ VMID ---> vcm --VCM--------------------------------+|
+ IBIAS, EN --> bias --IB x 13, ENDLY--> all          ||
+                                                     vv
+            +---------- VG4 ------------> core: COA1 all-pass (R1 R3 C2a C2b)
+            |                                   --> COA2 integrator (R4 C4)
+           agc <-- OUTI, OUTQ, VSET, VMID          |V1+-        |V2+-
+                                                   v            v
+                                        outbuf I -> OUTI   outbuf Q -> OUTQ
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.71 to 1.89 V |
+| VSS | supply | ground |
+| EN | input | enable, active high; low turns every bias off |
+| IBIAS | input | 10 uA bias current into the pin |
+| VMID | input | mid-rail reference (gates only) |
+| VSET | input | amplitude set-point, VMID + 150 mV |
+| VTUNE | input | tuning voltage, 0.4 to 1.6 V |
+| OUTI | output | in-phase output, VMID + 150 mV peak |
+| OUTQ | output | quadrature output, lags OUTI by 90 deg |
+
+## Blocks
+
+Leaf cells are described in `cells/NAME.cir` and typed out as xschem schematics and symbols
+(`cells/NAME.sch`, `cells/NAME.sym`) by `tools/cir2sch.py`; the build netlists the schematics with
+xschem and checks the netlist against the description. The levels above are SPICE in `spice/`.
+
+| block | file | ports | function |
+|---|---|---|---|
+| doccii | cells/doccii.cir | VDD VSS Y X ZP ZN IB | dual-output CCII, PMOS input, cascoded Z copies |
+| cmfb | cells/cmfb.cir | VDD VSS OP ON VCM IB | holds a COA's output common mode at VCM |
+| coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 | three DOCCIIs and a cmfb |
+| quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
+| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK IBD1..IBD6 IBC1 IBC2 | two COAs, quads R1 R3 R4, six 2 pF MIMs, start-up kick |
+| vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
+| tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 replica, preset VPRE |
+| agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps, preset and hold |
+| outbuf | cells/outbuf.cir | VDD VSS INP INN VMID OUT ENDLY IB | differential to single-ended, gain 1, DC servo to VMID |
+| bias | cells/bias.cir | VDD VSS EN IBIAS ENDLY IBD1..IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2 | cascode mirrors from 10 uA, delayed enable |
+| roscoa | spice/roscoa.spice | VDD VSS EN IBIAS VMID VSET VTUNE OUTI OUTQ | the whole IP |
+
+## Use
+
+```
+make sim     # osc bench at tt, writes doc/osc_tt.png
+make test    # netlists from the schematics, pytest, signoff run, pending list
+```
+
+`make test` needs ngspice, xschem, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
+sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are
+not met yet are listed with their reasons in `signoff/pending`, which `make test` prints.
+
+## Documents
+
+- `doc/design_review.rst`: the review findings, their fixes and the rows that cover them.
+- `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/cpu_time.rst`: the CPU time of each bench.
