@@ -23,7 +23,7 @@ RBIAS vbench ibias 10meg
 CBIAS vbench ibias 1p
 * EN: a 2 ns edge at 1 us, or tied to the ramping supply
 VSTEP step 0 pwl(0 0 1u 0 1.002u {vdd})
-BEN ens 0 v = {ramp} * v(vdd) + {1 - ramp} * v(step)
+BEN ens 0 v = {ramp} * v(vdd) + (1 - {ramp}) * v(step)
 REN ens en 1k
 
 XIP vdd 0 en ibias vmid vset vtune outi outq roscoa

@@ -80,18 +80,21 @@ XMA13 VG4 YA VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * 
 
 * LOOP FILTER
 * series resistor gives the loop zero
-XRZ VG4 INT VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRZ VG4 RZM VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+* opens the zero resistor during the hold, so the pull-up on VG4 sends no current into VPRE
+XMP6 INT ENB RZM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCI INT VSS sky130_fd_pr__cap_mim_m3_1 W=85 L=85 MF=1 m=1
 * filters the 4f ripple of the peak hold
 XCP VG4 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 
 * PRESET
 * While ENDLY is low the integrator is held at VPRE and VG4 is pulled above VC2, which keeps the
-* core damped (G4 about 0.7 G) while tune settles. The core's own offsets then can't grow into a
+* core damped (G4 about 0.4 G) while tune settles. A current rather than a tap on VC1 does it, and
+* the zero resistor is open meanwhile, so neither VC1 nor VPRE is loaded. The core's own offsets then can't grow into a
 * start-up burst that the fast attack would answer by killing the oscillation.
 XMP1 VG4 ENDLY HOLDUP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to RZ, so VG4 sits halfway between VC1 and VPRE, about VC2 + 25 mV, during the hold
-XRH VC1 HOLDUP VSS sky130_fd_pr__res_high_po_0p35 L=250 mult=1 m=1
+* about 0.5 uA lifts VG4 into the high clamp, about VC1 - 40 mV, during the hold
+XMP5 HOLDUP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 INT ENDLY VPRE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * Discharges the peak hold while ENDLY is low. Without it the hold capacitor is left high from
 * the time the bias was off, and the first error after release drives VG4 to the high clamp.

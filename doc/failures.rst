@@ -38,6 +38,48 @@ COA
 - **Sink current of 11.6 uA at VCM + 150 mV.** The gain node bottomed out near 0.1 V. Fix: a 5:1 Z
   ratio and a 49 kohm divider at X.
 
+- **46 dB of COA gain left the all-pass loop without margin.** The input conveyor's X resistance
+  and the P-node capacitance put a pole near 35 to 40 MHz, and the feedback fraction tends to 1
+  at high frequency, so the crossover sits near the COA's unity-gain frequency. Fix: a lower
+  unity-gain frequency and a compensation zero at the gain node. The gain at 1.25 MHz is now
+  about 30 dB, which misses the block row (see ``signoff/pending``). The whole core still gives
+  under 1 deg of quadrature error at tt.
+- **Degeneration divider drew 67 uA.** res_high_po is about 1 kohm per um of length at 0.35 um
+  width (about 350 ohm/square), not the 2 kohm/square first assumed. Fix: the divider was replaced
+  by a follower reference inside the cmfb cell.
+- **Mirrors with unequal finger widths** (0.5 against 2.5 um) had 20 to 30% ratio errors. Fix:
+  equal finger widths in every mirror pair.
+- **Lengthened cascodes went into triode** (0.09 V across the Z mirror), which gave 30 to 40 deg
+  of excess phase. Fix: cascodes widened to keep W/L.
+- **Weak-inversion PMOS diode at ff_hot** left its cascode in triode and ZP 3.5 uA off. Fix: the
+  diode in strong inversion.
+- **X-to-Y shift moved by 82 mV over the corners**, which drove 12 uA of common-mode current
+  through the quads and saturated the cmfb. Fix: a replica loop in the cmfb cell sets the input
+  conveyors' Y.
+- **Replica loop latched** when its sensed node also carried the output conveyor's degeneration
+  current. Fix: separate followers for sensing and for the loaded reference.
+- **Spare Z outputs on OP and ON** converted common into differential mode. Fix: spare outputs go
+  to VDD.
+- **Core THD of 5.4% with the first COA cut (tt).** Each COA output swung asymmetrically (12% THD
+  on V1P alone), because its class-A outputs came from unlike mirror paths. The second cut fixed
+  it (0.9% at the outputs).
+
+tune and vcm
+------------
+
+- **Run without ngbehavior=hsa:** an nfet_01v8_lvt with nf=2 stopped with "Vsat not positive" at
+  85 C. Fix: hand runs use the same start-up file as the sign-off runs, and the VC2 replica uses
+  two single-finger instances.
+- **Vx driver stayed on with IB at 0**, drawing 5.5 uA from the charge on its compensation
+  capacitor. Fix: the AP node is fed by a current copied from IB with an NMOS shunt.
+- **Gd sigma of 34% under mismatch** with W/L 8/2 PMOS pairs and 2/2 loads. Fix: the VC1
+  integrator pair is 32/4 with 4/16 loads. It is now about 11% (16 samples, tune alone).
+- **Long loads put a pole near 2 MHz in the Vx loop**, leaving about 3 deg of margin. Fix: 4/2
+  loads, about 1 pF across the top divider resistor and 1.06 pF on each amplifier output.
+- **Loop break with an L/C pair at a gate line gave a false -17 deg**, because the large gate load
+  sat on the driven side. Voltage and current injection gave 93 deg.
+- **Rt first sized from 2 kohm/square.** Fix: Rt is 660 um long (13 segments of 50 um).
+
 agc
 ---
 

@@ -12,6 +12,7 @@ import sys
 import numpy
 
 HARMONICS = range(2, 10)
+REGULAR = 0.02  # largest spread of the periods in a window, as a share of their mean
 
 
 class BadRecord(Exception):
@@ -80,6 +81,10 @@ def measure_pair(time, inphase, quadrature, cycles):
     if len(crossings) < cycles + 1:
         raise BadRecord(f"only {max(len(crossings) - 1, 0)} whole cycles, want {cycles}")
     start, stop = crossings[-cycles - 1], crossings[-1]
+    periods = numpy.diff(crossings[-cycles - 1:])
+    if numpy.ptp(periods) > REGULAR * numpy.mean(periods):
+        raise BadRecord(f"the last {cycles} cycles are irregular: periods from {1e6 * periods.min():.4g} "
+                        f"to {1e6 * periods.max():.4g} us")
     frequency = cycles / (stop - start)
     result = {"f_hz": frequency}
     for name, signal in (("i", inphase), ("q", quadrature)):
@@ -97,9 +102,9 @@ def measure_pair(time, inphase, quadrature, cycles):
 
 
 def cycle_amplitudes(time, signal):
-    """Fundamental amplitude of each whole cycle, with the time at its middle."""
+    """Fundamental amplitude of each whole cycle, with the time at its middle and its period."""
     crossings = rising_crossings(time, signal)
-    middles, amplitudes = [], []
+    middles, amplitudes, periods = [], [], []
     for start, stop in zip(crossings[:-1], crossings[1:]):
         part_time, part = window(time, signal, start, stop)
         if len(part) < 8:
@@ -107,7 +112,8 @@ def cycle_amplitudes(time, signal):
         found, _ = phasors(part_time, part, 1 / (stop - start), [1])
         middles.append((start + stop) / 2)
         amplitudes.append(abs(found[1]))
-    return numpy.array(middles), numpy.array(amplitudes)
+        periods.append(stop - start)
+    return numpy.array(middles), numpy.array(amplitudes), numpy.array(periods)
 
 
 def envelope_drift(time, signal, cycles):
@@ -126,20 +132,22 @@ def envelope_drift(time, signal, cycles):
 
 def spread(time, signal, cycles):
     """Peak-to-peak spread of the cycle-by-cycle amplitude over the last `cycles` cycles, in % of their mean."""
-    _, amplitudes = cycle_amplitudes(time, signal)
+    _, amplitudes, _ = cycle_amplitudes(time, signal)
     if len(amplitudes) < cycles:
         raise BadRecord(f"only {len(amplitudes)} whole cycles, want {cycles} for the spread")
     last = amplitudes[-cycles:]
     return 100 * float(numpy.ptp(last)) / float(numpy.mean(last))
 
 
-def rise_time(time, signal, final, since, share=0.9):
-    """Time from `since` to the middle of the first cycle from which on the amplitude stays at or
-    above share x final. Cycles of start-up disturbance before it are passed over."""
-    middles, amplitudes = cycle_amplitudes(time, signal)
-    low = numpy.nonzero(amplitudes < share * final)[0]
+def rise_time(time, signal, final, period, since, share=0.9):
+    """Time from `since` to the middle of the first cycle from which on the output is a sine of
+    the final period (within 20%) at or above share x final. Start-up disturbance before it,
+    whatever its size, is passed over."""
+    middles, amplitudes, periods = cycle_amplitudes(time, signal)
+    good = (amplitudes >= share * final) & (numpy.abs(periods - period) <= 0.2 * period)
+    low = numpy.nonzero(~good)[0]
     if not len(low):
-        raise BadRecord(f"the amplitude is never below {share:.0%} of {final:.4g}, so there is no rise")
+        return float(middles[0] - since)
     if low[-1] == len(amplitudes) - 1:
         raise BadRecord(f"the amplitude ends below {share:.0%} of {final:.4g}")
     return float(middles[low[-1] + 1] - since)
@@ -162,6 +170,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=10, help="whole cycles in a window")
     parser.add_argument("--frequency-only", metavar="NAME", help="print only the frequency in MHz under this name")
     parser.add_argument("--enable", type=float, help="time of the EN edge, for t90_us")
+    parser.add_argument("--rise-only", action="store_true", help="print only the rise time")
     parser.add_argument("--rise-share", type=float, default=0.9, help="share of the final amplitude for the rise time")
     parser.add_argument("--rise-name", default="t90_us", help="name under which the rise time is printed")
     parser.add_argument("--spread-cycles", type=int, default=0, help="cycles over which to take the amplitude spread")
@@ -171,6 +180,13 @@ def main(argv=None):
         figures = measure_pair(time, inphase, quadrature, options.cycles)
         if options.frequency_only:
             print(f"{options.frequency_only} = {figures['f_hz'] / 1e6:.6g}")
+            return 0
+        if options.rise_only:
+            if options.enable is None:
+                raise BadRecord("--rise-only needs --enable")
+            rise = max(rise_time(time, inphase, figures["amp_i"], 1 / figures["f_hz"], options.enable, options.rise_share),
+                       rise_time(time, quadrature, figures["amp_q"], 1 / figures["f_hz"], options.enable, options.rise_share))
+            print(f"{options.rise_name} = {1e6 * rise:.6g}")
             return 0
         amp = [1e3 * figures["amp_i"], 1e3 * figures["amp_q"]]
         thd = [figures["thd_i"], figures["thd_q"]]
@@ -187,8 +203,8 @@ def main(argv=None):
             lines["spread_pct"] = worst([spread(time, inphase, options.spread_cycles), spread(time, quadrature, options.spread_cycles)])
         if options.enable is not None:
             lines[options.rise_name] = 1e6 * max(
-                rise_time(time, inphase, figures["amp_i"], options.enable, options.rise_share),
-                rise_time(time, quadrature, figures["amp_q"], options.enable, options.rise_share))
+                rise_time(time, inphase, figures["amp_i"], 1 / figures["f_hz"], options.enable, options.rise_share),
+                rise_time(time, quadrature, figures["amp_q"], 1 / figures["f_hz"], options.enable, options.rise_share))
     except BadRecord as error:
         print(f"sine.py: error: {error}", file=sys.stderr)
         return 2

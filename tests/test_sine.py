@@ -122,3 +122,13 @@ def test_rise_time_passes_over_start_burst(tmp_path):
     code, figures, _ = run(record, "--cycles", "5", "--enable", "0")
     assert code == 0
     assert figures["t90_us"] == pytest.approx(10 + 2 * math.log(10), abs=1.0)
+
+
+def test_irregular_cycles_fail(tmp_path):
+    record = tmp_path / "irregular.txt"
+    time, inphase, quadrature = pairs.pair(cycles=20)
+    wobble = 2 * math.pi * 1e6 * time + 0.4 * numpy.sin(2 * math.pi * 2.3e5 * time)
+    pairs.write(record, time, 0.15 * numpy.cos(wobble), quadrature)
+    code, figures, error = run(record, "--frequency-only", "f_lo_mhz", "--cycles", "5")
+    assert code != 0 and figures == {}
+    assert "irregular" in error
