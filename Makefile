@@ -46,10 +46,11 @@ $(BUILD)/netlist/cells.spice: $(NETLISTS)
 netlist: check-schematics $(BUILD)/netlist/cells.spice
 
 # SIMULATION
+# the osc bench at tt through the sign-off tool's designing command, then the datasheet plot
 sim: netlist
-	mkdir -p $(BUILD)/sim
-	cd $(BUILD)/sim && cp ../../tools/spiceinit .spiceinit && ngspice -b ../../benches/osc_hand.sp > osc.log 2>&1
-	$(PYTHON) tools/plot_osc.py $(BUILD)/sim/mid.txt doc/osc_tt.png
+	signoff sim signoff/roscoa.toml osc --corner tt || true
+	$(PYTHON) tools/plot_osc.py $(BUILD)/signoff/roscoa.sim.osc/spec/osc/tt/mid.txt doc/osc_tt.png \
+	  "osc bench, tt, VTUNE = 1.0 V, schematic (make sim)"
 
 # TESTS AND SIGN-OFF
 pytest:

@@ -25,7 +25,42 @@ and sets the lower gate of R4, which holds the oscillation condition.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was simulated on the schematic netlists (xschem netlists of the leaf cells,
+SPICE levels above) with ngspice and the kit's combined models, by `signoff sim signoff/roscoa.toml
+BENCH --corner tt` on the committed circuit. Nothing is drawn or extracted yet. The state at the
+other corners is in `signoff/pending`, and each unmet row there gives its figures.
+
+| figure | limit | tt | bench | met at tt |
+|---|---|---|---|---|
+| frequency at VTUNE = 1.0 V (`function_tt`) | 0.8 to 1.25 MHz | 0.866 MHz | osc | yes |
+| frequency at VTUNE = 0.4 V | at most 0.8 MHz | 0.253 MHz | osc | yes |
+| frequency at VTUNE = 1.6 V | at least 1.25 MHz | 1.393 MHz | osc | yes |
+| quadrature error | -3 to 3 deg | 0.85 deg | osc | yes |
+| THD, worse output (OUTI) | at most 1% | 0.91% (OUTQ 0.47%) | osc | yes |
+| amplitude, worse output (OUTI) | 120 to 180 mV | 140.1 mV (OUTQ 158.3 mV) | osc | yes |
+| supply current | at most 800 uA | 554 uA | osc | yes |
+| output offset, OUTI and OUTQ, no mismatch | (mc rows) | -0.49 mV, 0.07 mV | osc | - |
+| envelope drift, last two 10-cycle windows | at most 2% | 0.00004% | osc | yes |
+| amplitude spread over 20 cycles | at most 2% | 0.44% | osc | yes |
+| rise to 90% from EN (stretch) | at most 30 us | 17.8 us | osc | yes |
+| references ready after EN and after a supply ramp | at most 10 us | 8.4 us, 8.8 us | start | yes |
+| half amplitude after a supply ramp | at most 50 us | 12.2 us | start | yes |
+| phase margin, 12 loops | at least 45 deg | 53.1 deg (worst: outbuf servo in fast start) | stab | yes |
+| COA current gain at 1.25 MHz | at least 46 dB | 30.2 dB | coa | no |
+| COA excess phase at 1.25 MHz | -10 to 10 deg | 8.9 deg | coa | yes |
+| COA peak output current | at least 15 uA | 17.0 uA | coa | yes |
+| quad HD2, HD3 at 75 mV a side | 0.05%, 0.5% | 0.00008%, 0.36% | quad | yes |
+| quad conductance at VTUNE = 1.0 V | 10.1 to 15.7 uS | 12.5 uS | tune | yes |
+| VC1 at VTUNE = 1.6 V | at most 1.61 V | 1.433 V | tune | yes |
+| VCM | 0.45 to 0.6 V | 0.500 V | tune | yes |
+| output buffer gain error, THD | 2%, 0.2% | 0.78%, 0.25% | outbuf | THD no |
+| agc amplitude on a behavioural core | 139.5 to 160.5 mV | 149.2 mV | agc | yes |
+
+The mismatch rows (`quadrature_mismatch`, `offset_i`, `offset_q`, `mc_amplitude`, 30 samples at tt)
+and `model_agreement` are judged in the whole `signoff run` only; see `doc/cpu_time.rst` for that
+run's figures.
+
+![OUTI and OUTQ at tt](doc/osc_tt.png)
 
 ## Pins
 
