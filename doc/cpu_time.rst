@@ -20,7 +20,7 @@ bench took 57 s alone earlier the same day).
      - five corners
    * - mc
      - one 120 us transient a sample
-     - see below
+     - about 30 (one osc settled run)
      - 30 samples at tt
    * - start
      - 20 us after EN, 60 us supply ramp from zero
@@ -51,4 +51,6 @@ bench took 57 s alone earlier the same day).
      - 1.5
      - five corners
 
-The whole ``signoff run`` of ``signoff/roscoa.toml`` is recorded below from the CI run.
+The whole ``.ci/run`` on a fresh clone (netlists, pytest and the whole ``signoff run`` of
+``signoff/roscoa.toml``: five corners of every bench, 30 mismatch samples of ``mc``) took
+32.5 CPU-minutes of user time and 4 minutes 22 s on 8 cores. Its spec check took 256 s.

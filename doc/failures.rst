@@ -20,6 +20,21 @@ Core and start-up
 - **Delayed enable came before tune had settled (tt).** ENDLY rose 6 us after EN, while VC1 was
   still 0.2 V from its final value. Fix: the delay capacitor was raised to 1.5 pF, giving about
   9 us.
+- **No start after a supply ramp (tt).** With EN tied to the ramping supply, tune settled only
+  about 13 us into the run, so the delayed enable released the amplitude loop while the output
+  servos still carried offset, and the loop held the core damped. Fix: the delay was raised to
+  about 13 us (2.2 pF). The core now reaches half amplitude 12 us after the ramp at tt; at the
+  other corners it still does not start within 60 us (listed in ``signoff/pending``).
+- **References moved by 1% when ENDLY rose (tt).** The hold that lifted VG4 first tapped VC1
+  through a resistor and then sent its pull-up current through the zero resistor into VPRE, and
+  either load shifted VC2 by 13 mV while it lasted. Fix: the zero resistor is switched open during
+  the hold and VG4 is lifted by a 0.5 uA source into the high clamp, so no tune output is loaded.
+- **Amplitude loop dead at ff_hot.** The low-Vt hold switch on VG4 leaked from VDD once it was
+  off, enough at 85 C on the fast corner to hold the core damped. Fix: a standard-Vt switch.
+- **Core railed under mismatch (tt, 23 of 30 samples).** The COA differential offset reaches
+  about 230 mV on V1 in a bad sample, which the quads multiply further, and V2 sits at a rail.
+  Not fixed yet: the COA offset must come down, or the core needs a slow differential servo of
+  its own. The mismatch rows stay in ``signoff/pending``.
 - **t90 read the start-up disturbance as the rise.** The first cycles after EN, before the core is
   released, contain swings that the cycle-by-cycle amplitude took for a full output. Fix: the rise
   time is taken from the first cycle after which the amplitude stays above 90% of its final value.
@@ -95,6 +110,19 @@ agc
   devices with a bleed.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
   full-wave detector reads as a large one. Fix in the bench: the envelope is kept positive.
+
+Benches
+-------
+
+- **EN of the start bench stuck at 1 V.** ngspice pasted ``{1 - ramp}`` into the B-source
+  expression without parentheses, so ``... + 1 - 0 * v(step)`` was read. Fix: parentheses in the
+  deck.
+- **t_ready read -1 us.** A ``>`` in a ``let`` expression is not accepted by ngspice, and
+  ``compose ... values`` takes numbers, not vector names. Fix: ``gt`` and ``$&name``.
+- **Band-end runs gave a number for a broken oscillation.** At ff_hot, VTUNE = 0.4 V produced
+  irregular bursts, and the frequency of three of their crossings was printed. Fix: the
+  measurement refuses a window whose periods spread by more than 2%, and the band-end figure is
+  then printed as nan, which fails its row.
 
 outbuf
 ------

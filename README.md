@@ -56,9 +56,13 @@ other corners is in `signoff/pending`, and each unmet row there gives its figure
 | output buffer gain error, THD | 2%, 0.2% | 0.78%, 0.25% | outbuf | THD no |
 | agc amplitude on a behavioural core | 139.5 to 160.5 mV | 149.2 mV | agc | yes |
 
-The mismatch rows (`quadrature_mismatch`, `offset_i`, `offset_q`, `mc_amplitude`, 30 samples at tt)
-and `model_agreement` are judged in the whole `signoff run` only; see `doc/cpu_time.rst` for that
-run's figures.
+The mismatch rows (`quadrature_mismatch`, `offset_i`, `offset_q`, `mc_amplitude`, 30 samples at
+tt) are judged in the whole `signoff run` only. In the run of `.ci/run` on the committed circuit,
+23 of the 30 samples gave no regular oscillation, because the COA offset rails the core; the 7 that
+ran gave 1.1 to 2.4 deg of quadrature error and -11.2 to 11.2 mV of output offset. Across the
+five corners the rows `function`, `quadrature`, `amplitude`, `agc_settled`, `osc_spread` and
+`stability` are met; THD, the band ends, start-up after a supply ramp and the COA gain are not
+(schematic, same run; `signoff/pending` gives each figure).
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
 
