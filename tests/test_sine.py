@@ -39,7 +39,7 @@ def test_known_pair(tmp_path):
 
 
 def test_quadrature_sign(tmp_path):
-    record = tmp_path / "lead.txt"
+    record = tmp_path / "leading.txt"
     pairs.write(record, *pairs.pair(lag_deg=88.0))
     code, figures, _ = run(record)
     assert code == 0
