@@ -88,8 +88,8 @@ xschem and checks the netlist against the description. The levels above are SPIC
 
 | block | file | ports | function |
 |---|---|---|---|
-| doccii | cells/doccii.cir | VDD VSS Y X ZP ZN IB | dual-output CCII, PMOS input, cascoded Z copies |
-| cmfb | cells/cmfb.cir | VDD VSS OP ON VCM IB | holds a COA's output common mode at VCM |
+| doccii | cells/doccii.cir | VDD VSS Y X ZP ZN XREF YREF IB | dual-output CCII, Y to X by followers, Z twice X through cascoded mirrors; XREF ends the X degeneration, YREF the Y compensation |
+| cmfb | cells/cmfb.cir | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM; a replica loop sets the input conveyors' Y (YB) and a follower gives the degeneration reference (REF) |
 | coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 | three DOCCIIs and a cmfb |
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
 | core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK IBD1..IBD6 IBC1 IBC2 | two COAs, quads R1 R3 R4, six 2 pF MIMs, start-up kick |
