@@ -26,8 +26,9 @@ and sets the lower gate of R4, which holds the oscillation condition.
 ## Results
 
 Every figure below was simulated on the schematic netlists (xschem netlists of the leaf cells,
-SPICE levels above) with ngspice and the kit's combined models, by `signoff sim signoff/roscoa.toml
-BENCH --corner tt` on the committed circuit. Nothing is drawn or extracted yet. The state at the
+SPICE levels above) with ngspice and the kit's combined models. They are the tt runs of the whole
+`signoff run` made by `.ci/run` on the committed circuit, and `signoff sim signoff/roscoa.toml
+BENCH --corner tt` gives the same. Nothing is drawn or extracted yet. The state at the
 other corners is in `signoff/pending`, and each unmet row there gives its figures.
 
 | figure | limit | tt | bench | met at tt |
@@ -43,7 +44,7 @@ other corners is in `signoff/pending`, and each unmet row there gives its figure
 | envelope drift, last two 10-cycle windows | at most 2% | 0.00004% | osc | yes |
 | amplitude spread over 20 cycles | at most 2% | 0.44% | osc | yes |
 | rise to 90% from EN (stretch) | at most 30 us | 17.8 us | osc | yes |
-| references ready after EN and after a supply ramp | at most 10 us | 8.4 us, 8.8 us | start | yes |
+| references ready after EN and after a supply ramp | at most 10 us | 8.8 us, 8.4 us | start | yes |
 | half amplitude after a supply ramp | at most 50 us | 12.2 us | start | yes |
 | phase margin, 12 loops | at least 45 deg | 53.1 deg (worst: outbuf servo in fast start) | stab | yes |
 | COA current gain at 1.25 MHz | at least 46 dB | 30.2 dB | coa | no |
@@ -54,7 +55,7 @@ other corners is in `signoff/pending`, and each unmet row there gives its figure
 | VC1 at VTUNE = 1.6 V | at most 1.61 V | 1.433 V | tune | yes |
 | VCM | 0.45 to 0.6 V | 0.500 V | tune | yes |
 | output buffer gain error, THD | 2%, 0.2% | 0.78%, 0.25% | outbuf | THD no |
-| agc amplitude on a behavioural core | 139.5 to 160.5 mV | 149.2 mV | agc | yes |
+| agc amplitude on a behavioural core | 139.5 to 160.5 mV | 150.8 mV | agc | yes |
 
 The mismatch rows (`quadrature_mismatch`, `offset_i`, `offset_q`, `mc_amplitude`, 30 samples at
 tt) are judged in the whole `signoff run` only. In the run of `.ci/run` on the committed circuit,
