@@ -153,6 +153,13 @@ def rise_time(time, signal, final, period, since, share=0.9):
     return float(middles[low[-1] + 1] - since)
 
 
+def pair_rise_time(time, inphase, quadrature, figures, since, share):
+    """The later of the two outputs' rise times."""
+    period = 1 / figures["f_hz"]
+    return max(rise_time(time, inphase, figures["amp_i"], period, since, share),
+               rise_time(time, quadrature, figures["amp_q"], period, since, share))
+
+
 def worst(values, low=None, high=None):
     """The value of several that lies furthest from the middle of [low, high], or the largest for a lone max."""
     if not values:
@@ -184,8 +191,7 @@ def main(argv=None):
         if options.rise_only:
             if options.enable is None:
                 raise BadRecord("--rise-only needs --enable")
-            rise = max(rise_time(time, inphase, figures["amp_i"], 1 / figures["f_hz"], options.enable, options.rise_share),
-                       rise_time(time, quadrature, figures["amp_q"], 1 / figures["f_hz"], options.enable, options.rise_share))
+            rise = pair_rise_time(time, inphase, quadrature, figures, options.enable, options.rise_share)
             print(f"{options.rise_name} = {1e6 * rise:.6g}")
             return 0
         amp = [1e3 * figures["amp_i"], 1e3 * figures["amp_q"]]
@@ -202,9 +208,8 @@ def main(argv=None):
         if options.spread_cycles:
             lines["spread_pct"] = worst([spread(time, inphase, options.spread_cycles), spread(time, quadrature, options.spread_cycles)])
         if options.enable is not None:
-            lines[options.rise_name] = 1e6 * max(
-                rise_time(time, inphase, figures["amp_i"], 1 / figures["f_hz"], options.enable, options.rise_share),
-                rise_time(time, quadrature, figures["amp_q"], 1 / figures["f_hz"], options.enable, options.rise_share))
+            lines[options.rise_name] = 1e6 * pair_rise_time(time, inphase, quadrature, figures, options.enable,
+                                                            options.rise_share)
     except BadRecord as error:
         print(f"sine.py: error: {error}", file=sys.stderr)
         return 2
