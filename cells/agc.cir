@@ -89,9 +89,11 @@ XCP VG4 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 
 * PRESET
 * While ENDLY is low the integrator is held at VPRE and VG4 is pulled above VC2, which keeps the
-* core damped (G4 about 0.4 G) while tune settles. A current rather than a tap on VC1 does it, and
-* the zero resistor is open meanwhile, so neither VC1 nor VPRE is loaded. The core's own offsets then can't grow into a
-* start-up burst that the fast attack would answer by killing the oscillation.
+* core damped (G4 about 0.4 G) while tune settles, so the core's own offsets can't grow into a
+* start-up burst that the fast attack would answer by killing the oscillation. A current rather
+* than a tap on VC1 lifts VG4, and the zero resistor is open meanwhile, so neither VC1 nor VPRE
+* is loaded.
+
 * standard Vt, so the open switch leaks nothing into VG4 at ff_hot
 XMP1 VG4 ENDLY HOLDUP VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * about 0.5 uA lifts VG4 into the high clamp, about VC1 - 40 mV, during the hold
