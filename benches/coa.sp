@@ -22,7 +22,7 @@ IA1 IA1 0 5u
 IA2 IA2 0 5u
 IA3 IA3 0 5u
 IA4 IA4 0 5u
-XA VDDA 0 PA NA OPA ONA VCM IA1 IA2 IA3 IA4 coa
+XA VDDA 0 PA NA OPA ONA VCM IA1 IA2 IA3 IA4 TRIMA VDDA coa
 VMPA OPA LPA 0
 VMNA ONA LNA 0
 XLA1 LPA LNA VG VG VC1 VC2 0 quad
@@ -41,7 +41,7 @@ IB1 IB1 0 5u
 IB2 IB2 0 5u
 IB3 IB3 0 5u
 IB4 IB4 0 5u
-XB VDDB 0 P1 N1 OPB ONB VCM IB1 IB2 IB3 IB4 coa
+XB VDDB 0 P1 N1 OPB ONB VCM IB1 IB2 IB3 IB4 TRIMB VDDB coa
 VMPB OPB V1P 0
 VMNB ONB V1N 0
 XR1 VG VG P1 N1 VC1 VC2 0 quad
@@ -60,7 +60,7 @@ IC1 IC1 0 5u
 IC2 IC2 0 5u
 IC3 IC3 0 5u
 IC4 IC4 0 5u
-XC VDDC 0 PC NC OPC ONC VCM IC1 IC2 IC3 IC4 coa
+XC VDDC 0 PC NC OPC ONC VCM IC1 IC2 IC3 IC4 TRIMC VDDC coa
 VOPC OPC 0 0.65
 VONC ONC 0 0.35
 IDC 0 PC dc 0

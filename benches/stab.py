@@ -338,7 +338,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
 
     # ALL-PASS SECTION
     # V2 and the integrator inputs are held at VCM. R3 and C2b are on the load side of the break.
-    ports = dict(supply, P="a_p1", N="a_n1", OP="a_v1p", ON="a_v1n", VCM="vcm")
+    ports = dict(supply, P="a_p1", N="a_n1", OP="a_v1p", ON="a_v1n", VCM="vcm", TRIM="a_trim", RST="vdd")
     base, bias = connect(levels["coa"], ports, "a")
     nets, cmfb_loop = coa_loops("coa1", "a", levels["coa"], coa_added, coa_records, base)
     deck += [""] + bias + [
@@ -362,7 +362,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
 
     # INTEGRATOR
     # The chokes close the loop at DC only. They sit on the driver side, so T is that of C4 alone.
-    ports = dict(supply, P="b_p2", N="b_n2", OP="b_v2p", ON="b_v2n", VCM="vcm")
+    ports = dict(supply, P="b_p2", N="b_n2", OP="b_v2p", ON="b_v2n", VCM="vcm", TRIM="b_trim", RST="vdd")
     base, bias = connect(levels["coa"], ports, "b")
     nets, cmfb_loop = coa_loops("coa2", "b", levels["coa"], coa_added, coa_records, base)
     deck += [""] + bias + [

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN IBIAS ENDLY IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2
+.subckt bias VDD VSS EN IBIAS VCM ENDLY ENB IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2 IBS
 * ENABLE
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -48,6 +48,8 @@ XMO11 NO11 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) 
 XMK11 IBO1 NBC NO11 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMO12 NO12 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMK12 IBO2 NBC NO12 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMO13 NO13 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMK13 IBS NBC NO13 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * DELAYED ENABLE
 * about 0.13 uA into 2.2 pF crosses mid-rail some 13 us after EN, once tune and the output servos have settled
@@ -59,4 +61,22 @@ XMI1P TDB TD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad='int((nf+1)/
 XMI1N TDB TD VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMI2P ENDLY TDB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMI2N ENDLY TDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* SUPPLY MONITOR
+* DIV is 0.7 VDD. The nfet_01v8_lvt from DIV to VCM turns off below about 1.3 V (ff_hot) to 1.6 V
+* (ss_cold), where the quads have no triode window left, and SOK then empties TD as EN does. A
+* supply dip therefore restarts the whole sequence.
+XRS1 VDD DT1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS2 DT1 DT2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS3 DT2 DIV VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS4 DIV DB1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS5 DB1 DB2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS6 DB2 DB3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS7 DB3 DB4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS8 DB4 DB5 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS9 DB5 DB6 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRS10 DB6 VSS VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XMSD SOK DIV VCM VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMSP SOK PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMDIP TD SOK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends

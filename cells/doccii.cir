@@ -19,7 +19,8 @@ XMPBC PBD PCB SPB VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.5 nf=1 ad='int((nf+1)/
 
 * FOLLOWER
 * level shift up by one PMOS, down by one NMOS, so X sits near Y
-XMSF VSS Y B B sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* 13 um2, because this device set most of the Y-to-X offset (18 mV sigma at 0.33 um2)
+XMSF VSS Y B B sky130_fd_pr__pfet_01v8_lvt L=1 W=13 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * 8 uA in weak inversion, about 5 kohm at X
 XMX D B X VSS sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMS SX NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=12 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

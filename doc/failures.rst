@@ -31,10 +31,25 @@ Core and start-up
   the hold and VG4 is lifted by a 0.5 uA source into the high clamp, so no tune output is loaded.
 - **Amplitude loop dead at ff_hot.** The low-Vt hold switch on VG4 leaked from VDD once it was
   off, enough at 85 C on the fast corner to hold the core damped. Fix: a standard-Vt switch.
-- **Core railed under mismatch (tt, 23 of 30 samples).** The COA differential offset reaches
-  about 230 mV on V1 in a bad sample, which the quads multiply further, and V2 sits at a rail.
-  Not fixed yet: the COA offset must come down, or the core needs a slow differential servo of
-  its own. The mismatch rows stay in ``signoff/pending``.
+- **Core railed under mismatch (tt, 23 of 30 samples).** Mismatch sample 1, re-run by hand with
+  the core nodes saved, settled with V2P at 1.50 V and V2N at 0.29 V. Shorting V1 and V2 until the
+  delayed enable did not help: on release V1 jumped to 260 mV, because at DC the quads multiply
+  each COA's input offset e by (g1 + g2)/(g1 - g2), so V1 = 4.5 e2 and V2 = -V1 - 9 e1 (13 e2
+  with VG4 at the preset). Two conveyors alone, over 12 seeds at tt, gave 18 mV sigma between
+  their X nodes, nearly all from the 0.65/0.5 PMOS follower. Fix: the follower and its replica in
+  the cmfb are 13/1 (about 7 mV sigma), and a slow servo in the core trims COA2's input from V1
+  and COA1's input from V2.
+- **One-sided trim saturated the cmfb.** With 60 to 90 mV of input offset to trim, moving N alone
+  drew several microamperes of common-mode current through the quads and lifted the core's
+  common mode to 0.6 V. Fix: the smaller follower offset above keeps the trims under about 45 mV.
+- **Servo trim node floated to 1.75 V at the operating point.** Its only DC path was the
+  integrating capacitor, and a weak-inversion pair slewed it at 0.4 mV/us. Fix: a switch empties
+  the capacitor while EN is low, and a long, narrow pair with a one-fifth output mirror gives
+  about 6 mV/us with the same crossover.
+- **Servo drove both trims the wrong way.** The 2.1 um diode against 0.42 um outputs, and then the
+  drain voltages of L = 4 weak-inversion mirrors, left 2.1 nA of output offset, about 31 mV at
+  the input. Fix: equal 0.5 um fingers and L = 16 (1 nA, 15 mV). A finger of 2.1/5 um fell under
+  the nfet_01v8_lvt bins (no valid model name).
 - **t90 read the start-up disturbance as the rise.** The first cycles after EN, before the core is
   released, contain swings that the cycle-by-cycle amplitude took for a full output. Fix: the rise
   time is taken from the first cycle after which the amplitude stays above 90% of its final value.

@@ -174,6 +174,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("record", help="wrdata file: time, OUTI - VMID, OUTQ - VMID")
     parser.add_argument("--stop", type=float, help="end time of the run; a shorter record is truncated")
+    parser.add_argument("--start", type=float, help="pass over the record before this time")
     parser.add_argument("--cycles", type=int, default=10, help="whole cycles in a window")
     parser.add_argument("--frequency-only", metavar="NAME", help="print only the frequency in MHz under this name")
     parser.add_argument("--enable", type=float, help="time of the EN edge, for t90_us")
@@ -184,6 +185,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         time, inphase, quadrature = read(options.record, options.stop)
+        if options.start is not None:
+            keep = time >= options.start
+            time, inphase, quadrature = time[keep], inphase[keep], quadrature[keep]
         figures = measure_pair(time, inphase, quadrature, options.cycles)
         if options.frequency_only:
             print(f"{options.frequency_only} = {figures['f_hz'] / 1e6:.6g}")

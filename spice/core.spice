@@ -1,8 +1,8 @@
 * Roscoa oscillator core: COA all-pass section cascaded with a COA integrator, balanced
-.subckt core VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2
+.subckt core VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2 IBS
 
 * ALL-PASS SECTION
-XCOA1 VDD VSS P1 N1 V1P V1N VCM IBD1 IBD2 IBD3 IBC1 coa
+XCOA1 VDD VSS P1 N1 V1P V1N VCM IBD1 IBD2 IBD3 IBC1 TRIM1 RST coa
 * R1 crossed, so it subtracts G1 V2 from the all-pass input
 XR1 V2N V2P P1 N1 VC1 VC2 VSS quad
 XR3 V1N V1P P1 N1 VC1 VC2 VSS quad
@@ -13,11 +13,17 @@ XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * INTEGRATOR
-XCOA2 VDD VSS P2 N2 V2P V2N VCM IBD4 IBD5 IBD6 IBC2 coa
+XCOA2 VDD VSS P2 N2 V2P V2N VCM IBD4 IBD5 IBD6 IBC2 TRIM2 RST coa
 * VG4 trims G4 around G, which holds the oscillation condition
 XR4 V1P V1N P2 N2 VC1 VG4 VSS quad
 XC4P V2N P2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 XC4N V2P N2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+
+* OFFSET SERVO
+* The quads multiply each COA's input offset by (g1 + g2)/(g1 - g2), about 4.5, and V2 takes
+* both COAs' share, which left mismatched cores outside the triode window with a second, railed
+* DC state. A slow servo nulls V1 through COA2's input and V2 through COA1's input.
+XSV VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IBS servo
 
 * START-UP KICK
 * The balanced core has no differential excitation of its own in simulation or on a well-matched

@@ -132,3 +132,25 @@ def test_irregular_cycles_fail(tmp_path):
     code, figures, error = run(record, "--frequency-only", "f_lo_mhz", "--cycles", "5")
     assert code != 0 and figures == {}
     assert "irregular" in error
+
+
+# RECOVERY
+def test_recovery_after_a_dropout(tmp_path):
+    record = tmp_path / "dropout.txt"
+    # settled start, a dropout at 20 us, recovery from 25 us with a 3 us time constant
+    shape = lambda time: numpy.where(time < 20e-6, 1.0, numpy.where(time < 25e-6, 0.01, 1 - numpy.exp(-(time - 25e-6) / 3e-6)))  # noqa: E731
+    pairs.write(record, *pairs.pair(cycles=60, envelope=shape))
+    options = ["--cycles", "5", "--start", "18e-6", "--enable", "25e-6", "--rise-only", "--rise-share", "0.5",
+               "--rise-name", "t_dip_us"]
+    code, figures, _ = run(record, *options)
+    assert code == 0
+    assert figures["t_dip_us"] == pytest.approx(3 * math.log(2), abs=1.0)
+
+
+def test_recovery_window_passes_over_the_first_start(tmp_path):
+    record = tmp_path / "dropout.txt"
+    shape = lambda time: numpy.where(time < 8e-6, 0.01, numpy.where(time < 30e-6, 1.0, numpy.where(time < 34e-6, 0.01, 1.0)))  # noqa: E731
+    pairs.write(record, *pairs.pair(cycles=60, envelope=shape))
+    common = ["--cycles", "5", "--enable", "34e-6", "--rise-only", "--rise-share", "0.5"]
+    code, late, _ = run(record, *common, "--start", "28e-6")
+    assert code == 0 and 0 < late["t90_us"] < 2

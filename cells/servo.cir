@@ -1,0 +1,49 @@
+.subckt servo VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IB
+
+* BIAS
+* bias tree sinks 5 uA here
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* about 0.1 uA for each pair
+XMTI TI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTQ TQ IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* PREFILTER I
+* 500 kohm a side and 2 pF across put a pole near 80 kHz, so the servo loop gain at the
+* oscillation frequency is about 0.002 and the loads stay under 2% of the quads'
+XRI1 V1P FI1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRI2 FI1 FIP VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRI3 V1N FI2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRI4 FI2 FIN VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XCFI FIP FIN sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+
+* PAIR I
+* long and narrow, so the pair stays linear over about 0.3 V and the trim node slews
+* about 6 mV/us with a loop crossover near 15 kHz
+XMI1 DIL FIP TI VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI2 DIR FIN TI VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* one-fifth mirrors, finger for finger, set the integrator's gain; L = 16 keeps the
+* drain-voltage error of these weak-inversion mirrors near 10%, about 15 mV at the input
+XMI3 DIL DIL VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=2.5 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI4 TRIM2 DIL VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI5 DIR DIR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=2.5 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI6 MI DIR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI7 MI MI VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI8 TRIM2 MI VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* PREFILTER Q
+XRQ1 V2N FQ1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRQ2 FQ1 FQP VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRQ3 V2P FQ2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XRQ4 FQ2 FQN VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
+XCFQ FQP FQN sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+
+* PAIR Q
+XMQ1 DQL FQP TQ VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ2 DQR FQN TQ VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ3 DQL DQL VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=2.5 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ4 TRIM1 DQL VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ5 DQR DQR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=2.5 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ6 MQ DQR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ7 MQ MQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMQ8 TRIM1 MQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
