@@ -3,6 +3,7 @@ agc testbench with a behavioural core stand-in
 .include "../cells/agc.cir"
 .param vdd=1.8
 .param linear=0
+.param unequal=0.06 skew=2m
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -28,13 +29,15 @@ RENDLY endly_src endly 1k
 * The envelope grows as sigma = K (VC2 - VG4) / (2 C) with K = 130 uS/V and C = 2 pF a side.
 * The envelope is held at 1 mV until ENDLY rises. With linear=1 it is linearized at 150 mV and
 * the carrier is removed, so an AC run sees the peak detectors at their operating point.
+* I and Q are 6% apart about the envelope and I carries 2 mV of offset, as the core and the
+* output buffers give them, so VG4 ripples at f and 2f as well as at 4f.
 VINJ vg4_core vg4 DC 0 AC 1
 CENV env 0 1
 RENV env env_dc {1e9-linear*(1e9-1e-4)}
 VENV env_dc 0 {linear*0.15}
 BENV 0 env I=3.25e7*(v(vc2)-v(vg4_core))*(linear*0.15+(1-linear)*v(env)*u(v(endly)-0.9))
-BSI si_src 0 V=v(vmid)+linear*max(v(env),0.01)+(1-linear)*v(env)*sin(6.283185307e6*time)
-BSQ sq_src 0 V=v(vmid)+v(env)*(1-linear)*cos(6.283185307e6*time)
+BSI si_src 0 V=v(vmid)+linear*max(v(env),0.01)+(1-linear)*(v(env)*(1+unequal/2)*sin(6.283185307e6*time)+skew)
+BSQ sq_src 0 V=v(vmid)+(1-linear)*v(env)*(1-unequal/2)*cos(6.283185307e6*time)
 RSI si_src si 500
 RSQ sq_src sq 500
 CSI si 0 2p
