@@ -1,4 +1,4 @@
-.subckt agc VDD VSS ENDLY SI SQ VSET VMID VC1 VPRE VG4 IB
+.subckt agc VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB
 
 * BIAS
 * bias tree sinks 5 uA here; long L keeps the mirrors matched
@@ -89,14 +89,14 @@ XCP VG4 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 
 * PRESET
 * While ENDLY is low the integrator is held at VPRE and VG4 is pulled above VC2, which keeps the
-* core damped (G4 about 0.4 G) while tune settles, so the core's own offsets can't grow into a
+* core damped (G4 about G/2) while tune settles, so the core's own offsets can't grow into a
 * start-up burst that the fast attack would answer by killing the oscillation. A current rather
 * than a tap on VC1 lifts VG4, and the zero resistor is open meanwhile, so neither VC1 nor VPRE
 * is loaded.
 
 * standard Vt, so the open switch leaks nothing into VG4 at ff_hot
 XMP1 VG4 ENDLY HOLDUP VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* about 0.5 uA lifts VG4 into the high clamp, about VC1 - 40 mV, during the hold
+* about 0.5 uA lifts VG4 into the high clamp during the hold
 XMP5 HOLDUP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 INT ENDLY VPRE VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * Discharges the peak hold while ENDLY is low. Without it the hold capacitor is left high from
@@ -122,10 +122,18 @@ XML9 PL PL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * 
 XML10 VG4 PL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * HIGH CLAMP
+* 400 kohm from VC1 to VC2 loads tune by 0.25 uA at VTUNE = 1.0 V
+XRH1 VC1 VH1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRH2 VH1 VH2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRH3 VH2 VM4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
+XRH4 VM4 VC2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
 XMH0 HS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* 2:1 with the stronger tail holds VG4 about 40 mV below VC1 against the fast attack
-XMH1 YH VG4 HS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMH2 VDD VC1 HS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* Holds VG4 at VM4, a quarter of the way from VC2 to VC1, against the fast attack, so G4 stays
+* above 3/4 G. Nearer VC1 the quads multiplied the COA offsets by 25 or more, and a railed core
+* held VG4 in the clamp.
+XMH1 YH VG4 HS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMH2 VDD VM4 HS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* threshold current, half the tail, so the clamp trips with VG4 at VM4
 XMH3 YH PT VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMH4 YH YH VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * sixteen times the comparator excess, so it always wins over the fast attack

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 240 60 240 {}
-L 4 -60 0 -60 240 {}
-L 4 60 0 60 240 {}
+L 4 -60 260 60 260 {}
+L 4 -60 0 -60 260 {}
+L 4 60 0 60 260 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
 L 7 -80 20 -60 20 {}
 T {VDD} -55 14 0 0 0.2 0.2 {}
@@ -35,14 +35,17 @@ T {VMID} -55 134 0 0 0.2 0.2 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=VC1 dir=inout}
 L 7 -80 160 -60 160 {}
 T {VC1} -55 154 0 0 0.2 0.2 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=VPRE dir=inout}
+B 5 -82.5 177.5 -77.5 182.5 {name=VC2 dir=inout}
 L 7 -80 180 -60 180 {}
-T {VPRE} -55 174 0 0 0.2 0.2 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VG4 dir=inout}
+T {VC2} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VPRE dir=inout}
 L 7 -80 200 -60 200 {}
-T {VG4} -55 194 0 0 0.2 0.2 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=IB dir=inout}
+T {VPRE} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=VG4 dir=inout}
 L 7 -80 220 -60 220 {}
-T {IB} -55 214 0 0 0.2 0.2 {}
-T {@symname} -55 245 0 0 0.3 0.3 {}
+T {VG4} -55 214 0 0 0.2 0.2 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=IB dir=inout}
+L 7 -80 240 -60 240 {}
+T {IB} -55 234 0 0 0.2 0.2 {}
+T {@symname} -55 265 0 0 0.3 0.3 {}
 T {@name} -55 -25 0 0 0.3 0.3 {}

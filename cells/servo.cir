@@ -8,13 +8,13 @@ XMTI TI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2)
 XMTQ TQ IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * PREFILTER I
-* 500 kohm a side and 2 pF across put a pole near 80 kHz, so the servo loop gain at the
-* oscillation frequency is about 0.002 and the loads stay under 2% of the quads'
+* 500 kohm a side and 1 pF across put a pole near 160 kHz, so the servo loop gain at the
+* oscillation frequency is about 0.003 and the loads stay under 2% of the quads'
 XRI1 V1P FI1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
 XRI2 FI1 FIP VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
 XRI3 V1N FI2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
 XRI4 FI2 FIN VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
-XCFI FIP FIN sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCFI FIP FIN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 
 * PAIR I
 * long and narrow, so the pair stays linear over about 0.3 V and the trim node slews
@@ -35,7 +35,7 @@ XRQ1 V2N FQ1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
 XRQ2 FQ1 FQP VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
 XRQ3 V2P FQ2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
 XRQ4 FQ2 FQN VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=250 mult=1 m=1
-XCFQ FQP FQN sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCFQ FQP FQN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 
 * PAIR Q
 XMQ1 DQL FQP TQ VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
