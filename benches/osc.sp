@@ -1,4 +1,4 @@
-* osc: Roscoa from the EN edge, VTUNE = 1.0 V settled, then 0.4 and 1.6 V for frequency
+* osc: Roscoa from the EN edge, VTUNE = 1.0 V settled, then 0.4 and 1.6 V for frequency and amplitude
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include "../build/netlist/cells.spice"
 .include "../spice/coa.spice"
@@ -43,10 +43,10 @@ let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)
 wrdata mid.txt di dq
 
-* band ends, frequency only
+* band ends, long enough for the amplitude loop to settle
 alterparam vtune=0.4
 reset
-tran 5n 60u 0 20n
+tran 5n 100u 0 20n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)
@@ -54,7 +54,7 @@ wrdata lo.txt di dq
 
 alterparam vtune=1.6
 reset
-tran 5n 40u 0 10n
+tran 5n 70u 0 10n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

@@ -35,6 +35,8 @@ set wr_singlescale
 set wr_vecnames
 
 * EN edge at 1 us with the supply up: references settle
+* VC1 is judged by its fall below the final value once VCM has settled; a rise only takes the
+* quads deeper into triode, and VC1 starts at VDD from the EN edge
 tran 5n 20u 0 20n
 let final_vcm = v(xip.vcm)[length(time) - 1]
 let final_vc1 = v(xip.vc1)[length(time) - 1]
@@ -47,6 +49,9 @@ let late_nbc = vecmax(time * (abs(v(xip.xbias.nbc) - final_nbc) gt 0.01 * final_
 compose late values $&late_vcm $&late_vc1 $&late_vc2 $&late_nbc
 let t_ready_us = 1e6 * (vecmax(late) - 1e-6)
 print t_ready_us
+let dip = (final_vc1 - v(xip.vc1)) * (time gt late_vcm)
+let vc1_excursion_mv = 1e3 * vecmax(dip)
+print vc1_excursion_mv
 
 * supply ramp from zero with EN high
 alterparam ramp=1
@@ -63,6 +68,9 @@ let late_nbc = vecmax(time * (abs(v(xip.xbias.nbc) - final_nbc) gt 0.01 * final_
 compose late values $&late_vcm $&late_vc1 $&late_vc2 $&late_nbc
 let t_ready_us = 1e6 * (vecmax(late) - 5e-6)
 print t_ready_us
+let dip = (final_vc1 - v(xip.vc1)) * (time gt late_vcm)
+let vc1_excursion_mv = 1e3 * vecmax(dip)
+print vc1_excursion_mv
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

@@ -8,7 +8,7 @@ XMP1 T1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 ad='int((nf+1)/2) * 
 XMP2 T2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMP3 T3 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMP4 VC1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMP5 VC2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP5 VC2 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * AP DRIVER
 * Vx = AP - VCM = VCM / 5; each mV of offset moves Gd by 1%
@@ -17,9 +17,9 @@ XMA2 A1O VCM T1 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad='int((nf+1)/2) 
 * short loads keep the mirror pole above the loop crossover
 XMA3 A1D A1D VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMA4 A1O A1D VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* 12 uA, above the largest load of about 9 uA (ff_cold, VTUNE = 1.6 V)
+* 12 uA, above the largest load (ff_cold, VTUNE = 1.6 V)
 XMA5 AP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* shunt takes the rest and the 2 uA of the VC2 replica
+* shunt takes the rest and the 8 uA that the VC2 and preset replicas return
 XMA6 AP A1O VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCA1 A1O VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 * 2 uA divider of six equal segments
@@ -53,7 +53,7 @@ XMB6 N A2O VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad='int((nf+1)/2) * 
 Cwire_A2O A2O VSS 3f
 
 * TUNING CURRENT
-* Rt of 13 segments; with the 10 kohm source Gd = 12.5 uS (1.0 MHz) at VTUNE = 1.0 V
+* Rt of 12 segments; with the 10 kohm source the core runs near 1.7 MHz at VTUNE = 1.6 V (tt)
 XRT1 VTUNE RT1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
@@ -65,13 +65,11 @@ XRT8 RT7 RT8 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT9 RT8 RT9 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT10 RT9 RT10 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT11 RT10 RT11 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT12 RT11 RT12 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT13 RT12 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-* Ru = Rt / 3 adds Vx / Ru, which moves the zero of the law from VCM down to V0 = 0.4 VCM
-XRU1 AP RU1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRU4 RU3 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
+XRT12 RT11 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
+* Ru of about Rt / 5.4 moves the zero of the law below ground, V0 near -0.08 V
+XRU1 AP RU1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=37 mult=1 m=1
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=37 mult=1 m=1
+XRU3 RU2 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=37 mult=1 m=1
 
 * VC1 INTEGRATOR
 * an offset between N and P moves Gd by about 4% per mV, so the pair is large
@@ -87,11 +85,25 @@ XCC2 VC1 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Cwire_A3O A3O VSS 3f
 
 * VC2 REPLICA
-* two quad devices at 2 uA sit on AP = VCM + Vx, so VC2 = VCM + Vx + Vgs follows the corner
-XMR1 VPRE VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMR2 VPRE VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* d = 2 uA x 20 kohm
-XRR1 VC2 VPRE VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=20 mult=1 m=1
-XCR1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+* four quad devices at 1 uA each sit on AP = VCM + Vx, so VC2 = VCM + Vx + Vgs follows the corner
+XMR1 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR2 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR3 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR4 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* d = 4 uA x 10 kohm
+XRR1 VC2 VC2D VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=10 mult=1 m=1
+XCR1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+
+* PRESET REPLICA
+* The agc charges its 15 pF integrator from VPRE until the delayed enable. VPRE has a branch of its
+* own, because on the VC2 node that charge held VC2 back for 8 us and VC1 chased it in a limit cycle.
+XMP6 VPG IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR5 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR6 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR7 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMR8 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRR2 VPG VPRE VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=10 mult=1 m=1
 XCR2 VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+Cwire_VC2D VC2D VSS 3f
+Cwire_VPG VPG VSS 3f
 .ends
