@@ -384,8 +384,8 @@ def build(netlist_text, coa_text, netlist, header, folder):
     loops += cmfb_loop
 
     # TUNE
-    # master loop at the replica quad's VC1 gate, AP driver, P clamp and VC2 replica
-    breaks = [("VC1", "quad"), ("FB", "mos"), ("A2O", "mos"), ("VC2", "mos")]
+    # master loop at the replica quad's VC1 gate, AP driver, P clamp, VC2 and preset replicas
+    breaks = [("VC1", "quad"), ("FB", "mos"), ("A2O", "mos"), ("VC2", "mos"), ("VPG", "mos")]
     ports = dict(supply, VTUNE="t_vtune", VCM="vcm", VC1="t_vc1", VC2="t_vc2", VPRE="t_vpre")
     text, lines, probes = place(cells["tune"], "tune", breaks, ports, "t")
     copies.append(text)
@@ -396,7 +396,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
         "CT_VC1 t_vc1 0 50f",
         "CT_VPRE t_vpre 0 50f",
     ]
-    for label, probe in zip(("master", "ap", "clamp", "vc2"), probes):
+    for label, probe in zip(("master", "ap", "clamp", "vc2", "preset"), probes):
         loops.append(Loop(f"tune_{label}", "se", [probe]))
 
     # VCM
