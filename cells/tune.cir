@@ -19,7 +19,7 @@ XMA3 A1D A1D VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) 
 XMA4 A1O A1D VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * 12 uA, above the largest load (ff_cold, VTUNE = 1.6 V)
 XMA5 AP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* shunt takes the rest and the 8 uA that the VC2 and preset replicas return
+* shunt takes the rest and the 10 uA that the VC2, preset and hold replicas return
 XMA6 AP A1O VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCA1 A1O VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 * 2 uA divider of six equal segments
