@@ -45,7 +45,7 @@ CSQ sq 0 2p
 .ic v(env)=1m
 .nodeset v(env)=0.15
 
-XAGC vdd 0 endly si sq vset vmid vc1 vpre vg4 ib agc
+XAGC vdd 0 endly si sq vset vmid vc1 vc2 vpre vg4 ib agc
 
 .control
 save v(env) v(vg4) v(endly) i(VDD)

@@ -10,7 +10,7 @@ XTUNE VDD VSS VTUNE VCM VC1 VC2 VPRE IBT tune
 XCORE VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N ENDLY ENB IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2 IBS core
 
 * AMPLITUDE LOOP
-XAGC VDD VSS ENDLY OUTI OUTQ VSET VMID VC1 VPRE VG4 IBA agc
+XAGC VDD VSS ENDLY OUTI OUTQ VSET VMID VC1 VC2 VPRE VG4 IBA agc
 
 * OUTPUTS
 XOBI VDD VSS V1P V1N VMID OUTI ENDLY IBO1 outbuf
