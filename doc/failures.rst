@@ -50,6 +50,18 @@ Core and start-up
   drain voltages of L = 4 weak-inversion mirrors, left 2.1 nA of output offset, about 31 mV at
   the input. Fix: equal 0.5 um fingers and L = 16 (1 nA, 15 mV). A finger of 2.1/5 um fell under
   the nfet_01v8_lvt bins (no valid model name).
+- **Railed core held VG4 in the high clamp (tt, mismatch sample 1).** With VG4 at the old high
+  clamp, about VC1 - 20 mV, G4 was near zero, so the quads multiplied COA2's offset by 25 or more
+  and the core's DC loop through R4 was gone. A railed core reads as a large amplitude, so the
+  fast attack kept VG4 there, and the servo and the railed core formed a relaxation oscillation
+  with a 50 us period. Fix: the high clamp compares VG4 with a divider a quarter of the way from
+  VC2 to VC1, so G4 stays above 3/4 G (offset gain at most about 6) in the hold and after an
+  overshoot. A first try with a weighted pair (VC1 and VC2 gates against 2 VG4) clamped near
+  VC1 - 20 mV, because in weak inversion the larger gate wins; a second, with a stronger threshold
+  source, never tripped and let VG4 rise to VDD.
+- **Servo loop rang at about 100 kHz after the delayed enable (tt).** During the hold the offset
+  gain is larger than in operation, which raised the servo crossover towards its 80 kHz prefilter
+  pole. Fix: the prefilter pole is at 160 kHz and the hold keeps G4 above 3/4 G.
 - **t90 read the start-up disturbance as the rise.** The first cycles after EN, before the core is
   released, contain swings that the cycle-by-cycle amplitude took for a full output. Fix: the rise
   time is taken from the first cycle after which the amplitude stays above 90% of its final value.
@@ -109,6 +121,22 @@ tune and vcm
 - **Loop break with an L/C pair at a gate line gave a false -17 deg**, because the large gate load
   sat on the driven side. Voltage and current injection gave 93 deg.
 - **Rt first sized from 2 kohm/square.** Fix: Rt is 660 um long (13 segments of 50 um).
+- **tune limit cycle after EN (tt).** The agc's 15 pF preset charge came through the VC2
+  replica's 2 uA, and while VC2 was low the replica quad's VC2 devices were off, so the VC1 loop
+  saw about five times its gain at N and swung VC1 between 0.9 and 1.8 V. Fix: VPRE has a replica
+  of its own.
+- **VC1 fell 120 mV below its final value, and below VC2 (tt).** VC1 came down from VDD towards a
+  VC2 that was still rising, and the integrator overshot. Fix: the integrator output is clamped
+  until the VC2 replica regulates. A hold that pulled VC1 up instead wound up the integrator and
+  chattered (180 mV fall).
+- **AP driver at 30.8 deg (tt).** The VC2 and preset replica loops, with 0.5 pF, crossed at the
+  AP driver's frequency through the shared AP node. Fix: 2 pF on VC2 and on VPRE.
+- **nfet_01v8 W = 0.42, L = 20 has no operating point at ss.** The tune bench gave NaN on every
+  node at ss_cold and ss_hot. Fix: L = 8.
+- **Hold stuck on at ss_cold, VC1 at VDD.** The standard-Vt pull-up was no stronger than the
+  pull-down from IB at -20 C. Fix: a low-Vt 2/0.5 pull-up.
+- **Tuning law re-centred.** The measured law is now G = 15.7 uS/V (VTUNE + 0.077 V) at tt,
+  V0 about -0.08 V (Rt 12 segments, Ru 3 x 37 um).
 
 agc
 ---
@@ -123,6 +151,12 @@ agc
   sixteen times stronger than the fast attack.
 - **Clamp mirrors without headroom.** Standard-Vt mirrors let VG4 reach VC1 + 13 mV. Fix: low-Vt
   devices with a bleed.
+- **VG4 ripple of 1.14 mV at tt** with I and Q 6% apart. The detector ripples 17 mV peak to peak
+  and the 164 kHz proportional path passed it. Fix: a quarter of the OTA gain and twice the zero
+  resistor (0.31 mV, crossover near 85 kHz).
+- **agc amplitude 124.7 mV at ff_hot after that fix** (agc bench). Not mended yet; a standing
+  current into VG4 or INT at 85 C, which the weaker OTA needs four times the error to cancel, is
+  the likely cause.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
   full-wave detector reads as a large one. Fix in the bench: the envelope is kept positive.
 
@@ -149,5 +183,21 @@ outbuf
   pair's common mode. Fix: pair bulks to VDD.
 - **THD of 1.3%** with the pairs in weak inversion at 150 mV. Fix: both pairs degenerated.
 - **Servo tail with L = 40** lies outside the model's range. Fix: two L = 20 devices in series.
+- **Output bent by the level shift (1.49% at ss_hot).** The cascoded sink had no headroom once
+  SHIFT fell to 0.29 V, and the shift sits outside the loop. Fix: a low-density cascoded sink with
+  its own references and a resized shift. A single L = 4 sink, tried first, gave +3.2% of gain
+  error (gain 1 + R/rds) and more HD2.
+- **Feedback tails in triode (1.76%)** after the shift was cut to 0.25 V, with W/L 3 tails whose
+  Vdsat was near 0.29 V. Fix: low-density tails.
+- **Body effect of the feedback pair (0.2 to 0.3% HD2 at ff_cold and ss_cold).** Its sources
+  follow the output by 113 mV with the bulks at VDD. Fix: every pair device has its bulk on its
+  own source, all four, so the two pairs stay matched.
+- **Tail output conductance (0.15 to 0.5%).** The feedback tails see the output's common mode
+  while the input tails swing in antiphase, 5 to 13 nA of 2f at ss_cold. Narrower tails made it
+  worse. Fix: cascoded tails (1.3 nA).
+- **D1 and D2 about 0.1 V apart.** The L = 2 loads did not match the L = 0.5 output device, which
+  left about 13 mV between the two pairs. Fix: loads at the output device's length and density.
+- **Shift too large after cascoding (RS 70 um, about 0.47 V).** The sink cascode went into triode
+  (0.58 to 1.43%). Fix: RS 56 um.
 - **Servo rectified the swing** into about 3 mV of offset. Fix: an RC filter ahead of the servo
   pair and a follower with a higher Vgs.
