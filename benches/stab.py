@@ -408,8 +408,9 @@ def build(netlist_text, coa_text, netlist, header, folder):
     loops.append(Loop("vcm", "se", probes))
 
     # OUTPUT BUFFER
-    # in operation (ENDLY high) and with the fast servo of the start-up (ENDLY low)
-    breaks = [("SHIFT", "mos"), ("SENSE", "mos")]
+    # in operation (ENDLY high) and with the fast servo of the start-up (ENDLY low); the shift
+    # reference is read once
+    breaks = [("SHIFT", "mos"), ("SENSE", "mos"), ("SREF", "mos")]
     for prefix, endly in (("o", "vdd"), ("s", "0")):
         ports = dict(supply, INP="hold", INN="hold", VMID=f"{prefix}_vmid", OUT=f"{prefix}_out", ENDLY=endly)
         text, lines, probes = place(cells["outbuf"], "outbuf", breaks, ports, prefix)
@@ -422,11 +423,13 @@ def build(netlist_text, coa_text, netlist, header, folder):
         ] + lines
         if prefix == "o":
             copies.append(text)
-            loops.append(Loop("outbuf_main", "se", probes[:1]))
-            loops.append(Loop("outbuf_servo", "se", probes[1:]))
+            loops.append(Loop("outbuf_main", "se", probes[0:1]))
+            loops.append(Loop("outbuf_servo", "se", probes[1:2]))
+            loops.append(Loop("outbuf_shift", "se", probes[2:3]))
         else:
             deck.append(f"VS_TIE {' '.join(probes[0])} 0")
-            loops.append(Loop("outbuf_start", "se", probes[1:]))
+            deck.append(f"VS_TIE_SREF {' '.join(probes[2])} 0")
+            loops.append(Loop("outbuf_start", "se", probes[1:2]))
 
     # PROBES AND RUNS
     deck += ["", "* PROBES"]
