@@ -122,18 +122,16 @@ XML9 PL PL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * 
 XML10 VG4 PL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * HIGH CLAMP
-* 400 kohm from VC1 to VC2 loads tune by 0.25 uA at VTUNE = 1.0 V
-XRH1 VC1 VH1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
-XRH2 VH1 VH2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
-XRH3 VH2 VM4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
-XRH4 VM4 VC2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=100 mult=1 m=1
 XMH0 HS NB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* Holds VG4 at VM4, a quarter of the way from VC2 to VC1, against the fast attack, so G4 stays
-* above 3/4 G. Nearer VC1 the quads multiplied the COA offsets by 25 or more, and a railed core
-* held VG4 in the clamp.
-XMH1 YH VG4 HS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMH2 VDD VM4 HS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* threshold current, half the tail, so the clamp trips with VG4 at VM4
+* Holds VG4 about a third of the way from VC2 to VC1 against the fast attack (half of it at
+* VTUNE = 0.4 V), so G4 stays above G/2. Nearer VC1 the quads multiplied the COA offsets by 25
+* or more, and a railed core held VG4 in the clamp. Long gates keep the pair near square-law,
+* so it weighs VC1 once and VC2 seven times, where a weak-inversion pair would follow the higher
+* gate. A divider from VC1 to VC2 did the same but pulled VC1 down to VC2 while EN was low.
+XMH1 YH VG4 HS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=4 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMH2 VDD VC1 HS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMH2B VDD VC2 HS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=3.5 nf=7 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* threshold current, half the tail, so the clamp trips with the pair balanced
 XMH3 YH PT VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMH4 YH YH VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * sixteen times the comparator excess, so it always wins over the fast attack
