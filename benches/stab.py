@@ -431,6 +431,35 @@ def build(netlist_text, coa_text, netlist, header, folder):
             deck.append(f"VS_TIE_SREF {' '.join(probes[2])} 0")
             loops.append(Loop("outbuf_start", "se", probes[1:2]))
 
+    # CORE SERVO
+    # The whole core with VG4 held where G4 is about 0.7 G, so its resonance is damped. Each probe
+    # sits between a servo output and the trim pin it drives.
+    if "servo" not in cells:
+        raise BenchError("cell servo is not in the netlist")
+    copies.append(coa_text)
+    ports = dict(supply, OP="c_v1p", ON="c_v1n", VCM="vcm", RST="0")
+    first, bias_first = connect(levels["coa"], dict(ports, P="c_p1", N="c_n1", TRIM="c_t1l"), "c1")
+    ports.update(OP="c_v2p", ON="c_v2n")
+    second, bias_second = connect(levels["coa"], dict(ports, P="c_p2", N="c_n2", TRIM="c_t2l"), "c2")
+    servo, bias_servo = connect(cells["servo"], dict(supply, V1P="c_v1p", V1N="c_v1n", V2P="c_v2p",
+                                                     V2N="c_v2n", TRIM1="c_t1d", TRIM2="c_t2d"), "cs")
+    deck += ["", "VG4_DAMPED c_vg4 0 1.33"] + bias_first + bias_second + bias_servo + [
+        "XC1 " + " ".join(first) + " coa",
+        "XC2 " + " ".join(second) + " coa",
+        "XCS " + " ".join(servo) + " servo",
+        "XC_R1 c_v2n c_v2p c_p1 c_n1 vc1 vc2 0 quad",
+        "XC_R3 c_v1n c_v1p c_p1 c_n1 vc1 vc2 0 quad",
+        "XC_R4 c_v1p c_v1n c_p2 c_n2 vc1 c_vg4 0 quad",
+        f"XC_C2AP c_v2p c_p1 {mim}",
+        f"XC_C2AN c_v2n c_n1 {mim}",
+        f"XC_C2BP c_v1n c_p1 {mim}",
+        f"XC_C2BN c_v1p c_n1 {mim}",
+        f"XC_C4P c_v2n c_p2 {mim}",
+        f"XC_C4N c_v2p c_n2 {mim}",
+    ]
+    loops.append(Loop("servo_i", "se", [("c_t2d", "c_t2l")]))
+    loops.append(Loop("servo_q", "se", [("c_t1d", "c_t1l")]))
+
     # PROBES AND RUNS
     deck += ["", "* PROBES"]
     for loop in loops:
