@@ -134,7 +134,8 @@ def settled_figures(record):
 # returns the records in the same order.
 
 def band_ends(simulate, vdd):
-    """VTUNE and settled figures of each band end, and the reasons for the ends that missed."""
+    """VTUNE and settled figures of each band end, the reasons for the ends that missed, the
+    search points that oscillated and those that did not."""
     ends = {end: {"vtune": None, "figures": None} for end in TARGETS}
     reasons = {}
 
@@ -153,12 +154,12 @@ def band_ends(simulate, vdd):
     if len(points) < 2:
         for end in ends:
             reasons[end] = "no regular oscillation in the search runs (" + "; ".join(failed) + ")"
-        return ends, reasons, points
+        return ends, reasons, points, failed
     try:
         slope, _ = law(points[:2])
     except Missed as error:
         reasons = {end: str(error) for end in ends}
-        return ends, reasons, points
+        return ends, reasons, points, failed
     for end, target in TARGETS.items():
         try:
             ends[end]["vtune"] = vtune_for(points[:2], target, vdd)
@@ -188,7 +189,7 @@ def band_ends(simulate, vdd):
             ends[end]["figures"] = settled_figures(record)
         except Missed as error:
             reasons[end] = f"corrected run at VTUNE = {vtune:.3f} V: {error}"
-    return ends, reasons, points
+    return ends, reasons, points, failed
 
 
 def report(ends):
@@ -277,10 +278,16 @@ class Simulator:
             text = log.read()
         if result.returncode != 0:
             raise BenchError(f"ngspice exited with {result.returncode}; see {log_path}")
-        for pattern in (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op", r"simulation\(s\) aborted",
-                        r"timestep too small"):
+        for pattern in (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op(?! started| finished successfully)",
+                        r"simulation\(s\) aborted", r"timestep too small"):
             if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
                 raise BenchError(f"ngspice reported a problem ({pattern}); see {log_path}")
+        # With EN low the core and buffer nodes are held by leakage alone, and at some corners
+        # Newton finds no operating point. ngspice's transient operating point then ramps the
+        # sources from zero, which is a supply ramp with EN low: a start the IP must survive.
+        if "Transient op finished successfully" in text:
+            print(f"bands: {label} runs: the operating point with EN low came from a source ramp "
+                  f"(transient op); see {log_path}", file=sys.stderr)
         for record in records:
             if not os.path.isfile(record):
                 raise BenchError(f"{record} was not written; see {log_path}")
@@ -308,9 +315,11 @@ def main():
         with open(init, "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
-    ends, reasons, points = band_ends(Simulator(folder, preamble), vdd)
+    ends, reasons, points, failed = band_ends(Simulator(folder, preamble), vdd)
     found = ", ".join(f"{frequency:.4g} MHz at {vtune:.3f} V" for vtune, frequency in points)
     print(f"bands: search gave {found or 'nothing'}", file=sys.stderr)
+    for item in failed:
+        print(f"bands: no regular oscillation in the search run at {item}", file=sys.stderr)
     for end, reason in reasons.items():
         print(f"bands: {end} end ({TARGETS[end]} MHz) printed as nan: {reason}", file=sys.stderr)
     print("\n".join(report(ends)))
