@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import contextlib
 import io
-import math
 import os
 import re
 import subprocess
@@ -17,6 +16,7 @@ TARGETS = {"lo": 0.8, "hi": 1.25}  # MHz
 TOLERANCE = 0.02  # largest miss of a band end's frequency, as a share of its target
 SEARCH = (0.6, 1.4)
 FALLBACK = 1.0  # inside the band at every corner
+PIN_RANGE = (0.4, 1.6)  # V, VTUNE input range
 SEARCH_STOP = 40e-6
 SEARCH_CYCLES = 5
 SETTLED_STOP = 120e-6
@@ -134,10 +134,10 @@ def settled_figures(record):
 # returns the records in the same order.
 
 def band_ends(simulate, vdd):
-    """VTUNE and settled figures of each band end, the reasons for the ends that missed, the
-    search points that oscillated and those that did not."""
+    """VTUNE and settled figures of each band end, the reasons for the ends that missed, and
+    notes on the search."""
     ends = {end: {"vtune": None, "figures": None} for end in TARGETS}
-    reasons = {}
+    reasons, notes = {}, []
 
     # SEARCH
     points, failed = [], []
@@ -145,24 +145,27 @@ def band_ends(simulate, vdd):
         try:
             points.append((vtune, search_frequency(record)))
         except Missed as error:
-            failed.append(f"{vtune:.3f} V: {error}")
+            failed.append(f"{vtune:.3f} V ({error})")
     if len(points) < 2:
         try:
             points.append((FALLBACK, search_frequency(simulate("fallback", [FALLBACK], False)[0])))
         except Missed as error:
-            failed.append(f"{FALLBACK:.3f} V: {error}")
+            failed.append(f"{FALLBACK:.3f} V ({error})")
+    notes += [f"search: {frequency:.4g} MHz at {vtune:.3f} V" for vtune, frequency in points]
+    notes += [f"search: no regular oscillation at {item}" for item in failed]
     if len(points) < 2:
         for end in ends:
-            reasons[end] = "no regular oscillation in the search runs (" + "; ".join(failed) + ")"
-        return ends, reasons, points, failed
+            reasons[end] = "too few search runs oscillated"
+        return ends, reasons, notes
     try:
-        slope, _ = law(points[:2])
+        slope, _ = law(points)
     except Missed as error:
-        reasons = {end: str(error) for end in ends}
-        return ends, reasons, points, failed
+        for end in ends:
+            reasons[end] = str(error)
+        return ends, reasons, notes
     for end, target in TARGETS.items():
         try:
-            ends[end]["vtune"] = vtune_for(points[:2], target, vdd)
+            ends[end]["vtune"] = vtune_for(points, target, vdd)
         except Missed as error:
             reasons[end] = str(error)
 
@@ -178,18 +181,31 @@ def band_ends(simulate, vdd):
     # CORRECTION
     again = {}
     for end in wanted:
-        if ends[end]["figures"] is not None:
-            vtune = corrected(ends[end]["vtune"], ends[end]["figures"]["f_mid_mhz"], TARGETS[end], slope)
-            if vtune is not None:
-                again[end] = vtune
+        if ends[end]["figures"] is None:
+            continue
+        frequency = ends[end]["figures"]["f_mid_mhz"]
+        vtune = corrected(ends[end]["vtune"], frequency, TARGETS[end], slope)
+        if vtune is None:
+            continue
+        notes.append(f"{end} end: {frequency:.4g} MHz at VTUNE = {ends[end]['vtune']:.3f} V, "
+                     f"corrected to {vtune:.3f} V")
+        ends[end] = {"vtune": vtune, "figures": None}
+        if 0 < vtune < vdd:
+            again[end] = vtune
+        else:
+            reasons[end] = f"the correction puts VTUNE at {vtune:.3f} V, outside the supply"
     records = simulate("corrected", list(again.values()), True) if again else []
     for (end, vtune), record in zip(again.items(), records):
-        ends[end] = {"vtune": vtune, "figures": None}
         try:
             ends[end]["figures"] = settled_figures(record)
         except Missed as error:
             reasons[end] = f"corrected run at VTUNE = {vtune:.3f} V: {error}"
-    return ends, reasons, points, failed
+
+    for end in ends:
+        vtune = ends[end]["vtune"]
+        if vtune is not None and not PIN_RANGE[0] <= vtune <= PIN_RANGE[1]:
+            notes.append(f"{end} end: VTUNE = {vtune:.3f} V lies outside the pin's {PIN_RANGE[0]} to {PIN_RANGE[1]} V")
+    return ends, reasons, notes
 
 
 def report(ends):
@@ -315,11 +331,9 @@ def main():
         with open(init, "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
-    ends, reasons, points, failed = band_ends(Simulator(folder, preamble), vdd)
-    found = ", ".join(f"{frequency:.4g} MHz at {vtune:.3f} V" for vtune, frequency in points)
-    print(f"bands: search gave {found or 'nothing'}", file=sys.stderr)
-    for item in failed:
-        print(f"bands: no regular oscillation in the search run at {item}", file=sys.stderr)
+    ends, reasons, notes = band_ends(Simulator(folder, preamble), vdd)
+    for note in notes:
+        print(f"bands: {note}", file=sys.stderr)
     for end, reason in reasons.items():
         print(f"bands: {end} end ({TARGETS[end]} MHz) printed as nan: {reason}", file=sys.stderr)
     print("\n".join(report(ends)))

@@ -21,8 +21,9 @@ VDD = 1.8
 class FakeIP:
     """Writes the records that an IP with the given frequency law (MHz against VTUNE) would give.
 
-    broken lists the VTUNE values at which the search runs hold no regular oscillation, and
-    squegging those at which the settled runs swing 20% in envelope.
+    broken lists the VTUNE values at which the search runs hold no regular oscillation, flat
+    those at which they hold no signal at all, and squegging those at which the settled runs
+    swing 20% in envelope.
     """
 
     def __init__(self, folder, frequency, broken=(), flat=(), squegging=()):
@@ -105,7 +106,7 @@ def test_no_correction_within_two_percent(frequency):
 # WHOLE SEARCH ON A KNOWN LAW
 def test_straight_law(tmp_path):
     ip = FakeIP(tmp_path, lambda vtune: 0.9 * (vtune + 0.1))
-    ends, reasons, points, failed = bands.band_ends(ip, VDD)
+    ends, reasons, notes = bands.band_ends(ip, VDD)
     assert reasons == {}
     assert [label for label, _ in ip.calls] == ["search", "settled"]
     assert ends["lo"]["vtune"] == pytest.approx(0.8 / 0.9 - 0.1, abs=1e-3)
@@ -123,9 +124,10 @@ def test_straight_law(tmp_path):
 def test_bent_law_is_corrected(tmp_path):
     # the straight line through 0.6 and 1.4 V misses this law by 3% at 0.8 MHz and 6% at 1.25 MHz
     ip = FakeIP(tmp_path, lambda vtune: 1.2 * vtune - 0.25 * (vtune - 0.6) * (1.4 - vtune) * 2)
-    ends, reasons, _, _ = bands.band_ends(ip, VDD)
+    ends, reasons, notes = bands.band_ends(ip, VDD)
     assert reasons == {}
     assert [label for label, _ in ip.calls] == ["search", "settled", "corrected"]
+    assert len(ip.calls[2][1]) == 2
     table = figures(ends)
     assert table["f_lo_mhz"] == [pytest.approx(0.8, rel=0.02)]
     assert table["f_hi_mhz"] == [pytest.approx(1.25, rel=0.02)]
@@ -135,19 +137,19 @@ def test_bent_law_is_corrected(tmp_path):
 # ENDS WITHOUT FIGURES
 def test_broken_search_point_falls_back(tmp_path):
     ip = FakeIP(tmp_path, lambda vtune: 0.9 * (vtune + 0.1), broken=[0.6])
-    ends, reasons, points, failed = bands.band_ends(ip, VDD)
+    ends, reasons, notes = bands.band_ends(ip, VDD)
     assert reasons == {}
     assert [label for label, _ in ip.calls] == ["search", "fallback", "settled"]
-    assert [vtune for vtune, _ in points] == [1.4, 1.0]
-    assert len(failed) == 1 and failed[0].startswith("0.600 V")
+    assert ip.calls[1] == ("fallback", [1.0])
+    assert any(note.startswith("search: no regular oscillation at 0.600 V") for note in notes)
     assert ends["lo"]["vtune"] == pytest.approx(0.7889, abs=1e-3)
 
 
 def test_no_regular_oscillation_prints_nan(tmp_path):
     ip = FakeIP(tmp_path, lambda vtune: 0.9 * (vtune + 0.1), broken=[0.6], flat=[1.0])
-    ends, reasons, _, _ = bands.band_ends(ip, VDD)
+    ends, reasons, notes = bands.band_ends(ip, VDD)
     assert set(reasons) == {"lo", "hi"}
-    assert "irregular" in reasons["lo"]
+    assert any("irregular" in note for note in notes)
     assert [label for label, _ in ip.calls] == ["search", "fallback"]
     table = figures(ends)
     for name in ("vtune_lo_v", "vtune_hi_v", "f_lo_mhz", "f_hi_mhz", "quad_end_deg", "thd_end_pct", "amp_end_mv"):
@@ -158,7 +160,7 @@ def test_no_regular_oscillation_prints_nan(tmp_path):
 def test_unregulated_end_alone_prints_nan(tmp_path):
     law = lambda vtune: 0.9 * (vtune + 0.1)  # noqa: E731
     ip = FakeIP(tmp_path, law, squegging=[1.25 / 0.9 - 0.1])
-    ends, reasons, _, _ = bands.band_ends(ip, VDD)
+    ends, reasons, notes = bands.band_ends(ip, VDD)
     assert list(reasons) == ["hi"]
     assert "not regulated" in reasons["hi"]
     table = figures(ends)
