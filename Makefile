@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem-home
 XSCHEMRC    := $(BUILD)/xschemrc
 
-.PHONY: all netlist schematics check-schematics sim test pytest signoff pending clean
+.PHONY: all netlist schematics check-schematics sim crossings test pytest signoff pending clean
 
 all: netlist
 
@@ -51,6 +51,27 @@ sim: netlist
 	signoff sim signoff/roscoa.toml osc --corner tt || true
 	$(PYTHON) tools/plot_osc.py $(BUILD)/signoff/roscoa.sim.osc/spec/osc/tt/mid.txt doc/osc_tt.png \
 	  "osc bench, tt, VTUNE = 1.0 V, schematic (make sim)"
+
+# CROSSINGS
+# Each block bench once at the crossings that the specification's ranges allow, outside CI:
+# slow and cold at the high supply, fast and hot at the low supply, and slow transistors with
+# low passives and fast transistors with high passives (corners of their own in build/).
+BLOCK_BENCHES := quad coa tune agc outbuf
+CROSSINGS     := $(BUILD)/crossings
+
+$(CROSSINGS)/crossings.toml:
+	mkdir -p $(CROSSINGS)
+	printf '%s\n' 'include = "signoff/roscoa.toml"' \
+	  '[[corner]]' 'name = "ss_cold_low_rc"' 'process = "ss"' 'vdd = 1.71' 'temp = -20' 'res = "low"' 'cap = "low"' \
+	  '[[corner]]' 'name = "ff_hot_high_rc"' 'process = "ff"' 'vdd = 1.89' 'temp = 85' 'res = "high"' 'cap = "high"' > $@
+
+crossings: netlist $(CROSSINGS)/crossings.toml
+	signoff validate $(CROSSINGS)/crossings.toml
+	-signoff sim signoff/roscoa.toml $(BLOCK_BENCHES) --corner ss_cold --at vdd=1.89 --out $(CROSSINGS)/ss_cold_1v89 > $(CROSSINGS)/ss_cold_1v89.log 2>&1
+	-signoff sim signoff/roscoa.toml $(BLOCK_BENCHES) --corner ff_hot --at vdd=1.71 --out $(CROSSINGS)/ff_hot_1v71 > $(CROSSINGS)/ff_hot_1v71.log 2>&1
+	-signoff sim $(CROSSINGS)/crossings.toml $(BLOCK_BENCHES) --corner ss_cold_low_rc --out $(CROSSINGS)/ss_cold_low_rc > $(CROSSINGS)/ss_cold_low_rc.log 2>&1
+	-signoff sim $(CROSSINGS)/crossings.toml $(BLOCK_BENCHES) --corner ff_hot_high_rc --out $(CROSSINGS)/ff_hot_high_rc > $(CROSSINGS)/ff_hot_high_rc.log 2>&1
+	cat $(CROSSINGS)/*.log
 
 # TESTS AND SIGN-OFF
 pytest:
