@@ -25,6 +25,15 @@ XC4N V2P N2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 * DC state. A slow servo nulls V1 through COA2's input and V2 through COA1's input.
 XSV VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IBS servo
 
+* BALANCED HOLD
+* Until the delayed enable, about 5 kohm across each output pair keeps the core inside the
+* triode window however large its offsets, while the servo still sees the COAs' output current
+* and trims it out, so the release starts from one DC state.
+XMHP HB KICK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMHN HB KICK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS1 V1P HB V1N VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS2 V2P HB V2N VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 * START-UP KICK
 * The balanced core has no differential excitation of its own in simulation or on a well-matched
 * chip, so the delayed-enable edge puts about 110 fC into one all-pass input. The twin on N1
