@@ -52,6 +52,13 @@ print t_ready_us
 let dip = (final_vc1 - v(xip.vc1)) * (time gt late_vcm)
 let vc1_excursion_mv = 1e3 * vecmax(dip)
 print vc1_excursion_mv
+let away_v1p = vecmax(abs(v(xip.v1p) - v(xip.vcm)) * (time gt late_vcm))
+let away_v1n = vecmax(abs(v(xip.v1n) - v(xip.vcm)) * (time gt late_vcm))
+let away_v2p = vecmax(abs(v(xip.v2p) - v(xip.vcm)) * (time gt late_vcm))
+let away_v2n = vecmax(abs(v(xip.v2n) - v(xip.vcm)) * (time gt late_vcm))
+compose away values $&away_v1p $&away_v1n $&away_v2p $&away_v2n
+let core_excursion_mv = 1e3 * vecmax(away)
+print core_excursion_mv
 
 * supply ramp from zero with EN high
 alterparam ramp=1
@@ -71,6 +78,13 @@ print t_ready_us
 let dip = (final_vc1 - v(xip.vc1)) * (time gt late_vcm)
 let vc1_excursion_mv = 1e3 * vecmax(dip)
 print vc1_excursion_mv
+let away_v1p = vecmax(abs(v(xip.v1p) - v(xip.vcm)) * (time gt late_vcm))
+let away_v1n = vecmax(abs(v(xip.v1n) - v(xip.vcm)) * (time gt late_vcm))
+let away_v2p = vecmax(abs(v(xip.v2p) - v(xip.vcm)) * (time gt late_vcm))
+let away_v2n = vecmax(abs(v(xip.v2n) - v(xip.vcm)) * (time gt late_vcm))
+compose away values $&away_v1p $&away_v1n $&away_v2p $&away_v2n
+let core_excursion_mv = 1e3 * vecmax(away)
+print core_excursion_mv
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

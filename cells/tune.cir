@@ -90,7 +90,7 @@ XMR1 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) 
 XMR2 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMR3 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMR4 VC2D VC2 AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* drains 40 mV below the gates, as on the preset branch
+* drains 40 mV below the gates
 XRR1 VC2 VC2D VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=10 mult=1 m=1
 * 2 pF keeps the replica loop near 2.7 MHz, below the AP driver, which otherwise loses its margin
 XCR1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
@@ -103,8 +103,8 @@ XMR5 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) 
 XMR6 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMR7 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMR8 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* d = 4 uA x 10 kohm
-XRR2 VPG VPRE VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=10 mult=1 m=1
+* d = 4 uA x 5 kohm; a larger d grew the start-up burst to 2.6 times the swing
+XRR2 VPG VPRE VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=5 mult=1 m=1
 XCR2 VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 Cwire_VC2D VC2D VSS 3f
 Cwire_VPG VPG VSS 3f

@@ -97,3 +97,88 @@ what the design does about it, and the row or run that covers it. Rows are those
      - The detector takes OUTI and OUTQ after the servo. The ``mc`` bench prints the amplitude of
        both outputs, held to 120 to 180 mV over 30 samples.
      - ``mc_amplitude`` row
+
+Review of the first circuit
+---------------------------
+
+The plan was reviewed again after the first circuit, from the waveforms of its whole sign-off run
+and hand re-runs (mismatch sample 1 and the tt start with the core and tune nodes saved). The
+findings are numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Mismatch sample 1 settled with V2+ at 1.50 V and V2- at 0.29 V, R1's devices on V2+
+       saturated and the core's DC loop without gain: a second, railed DC state, reached by 23
+       of 30 samples and by the supply-ramp start at four corners.
+     - high
+     - The conveyor followers are 13/1 (Y-to-X offset about 7 mV sigma against 18 mV). A slow
+       servo trims COA2's input from V1 and COA1's input from V2. About 5 kohm across each output
+       pair holds the core inside the triode window until the delayed enable, and the agc's high
+       clamp keeps G4 above G/2, so the quads never multiply the offsets by more than about 10.
+     - ``mc`` rows over 30 samples; ``start`` bench (``core_excursion_mv``, ``t_osc_us``) and
+       ``restart`` bench at every corner; ``stab`` (``servo_i``, ``servo_q``)
+   * - 14
+     - tune's start-up was a limit cycle: VC1 swung between 0.9 and 1.8 V for 6 us after EN,
+       taking every quad out of triode, which the linearised stab bench could not see.
+     - high
+     - VPRE has a replica of its own, so the agc's preset charge no longer pulls on VC2, and the
+       VC1 integrator is held until the VC2 replica regulates.
+     - ``tune_startup`` row (``vc1_excursion_mv``) and ``startup`` row at every corner
+   * - 15
+     - The core ran 13% below G/(2 pi C) at 1.0 V and 17 to 18% below at 1.6 V, so f(1.6 V) was
+       1.15 MHz at ss_hot, and 0.4 V gave 0.10 to 0.25 MHz, too slow to regulate.
+     - high
+     - The tuning law is re-centred with V0 near -0.08 V and the measured losses.
+     - ``tuning_low``, ``tuning_high``, ``amplitude_ends`` rows; ``bands`` bench
+   * - 16
+     - At ff_cold OUTI was flat-topped and asymmetric (+140 and -125 mV, 6.7%), so one side of
+       the core left its linear range.
+     - high
+     - The COA's two outputs are made alike and its common-mode loop holds the 2f term
+       (``coa`` rows); the buffer meets its own share.
+     - ``thd`` row at every corner; ``outbuf_thd``; ``coa`` rows
+   * - 17
+     - A supply dip to 1.2 V for 2 us at ss_cold left the delayed enable high while VC1 - VC2
+       collapsed, so tune re-settled with the core unheld.
+     - high
+     - A supply monitor in ``bias`` (0.7 VDD against VCM plus an nfet_01v8_lvt threshold)
+       empties the delay node as EN does, so a dip restarts the whole sequence.
+     - ``restart_dip`` row at every corner
+   * - 18
+     - With f(1.6 V) of 1.35 MHz at ss_hot and V0 near -0.25 V, f(0.4 V) was 0.80 to 0.83 MHz at
+       ff_cold, and the rows at 1.0 V move up to 1.4 MHz at ff_cold.
+     - medium
+     - V0 near -0.1 V; the band ends are judged at the VTUNE that gives 0.8 and 1.25 MHz at
+       each corner, found by a short search.
+     - ``bands`` bench: ``band_frequency_low``, ``band_frequency_high``, ``band_quadrature``,
+       ``band_thd``, ``band_amplitude``
+   * - 19
+     - The block rows were looser than the THD shares: 5 mV of VG4 ripple gives 0.35 to 0.58% of
+       HD3 against a 0.1% share, the buffer row allowed 0.2% and the COA had no THD row.
+     - medium
+     - ``agc_ripple`` is 0.8 mV, ``outbuf_thd`` 0.1%, ``quad_hd3`` 0.2%, and the COA has THD,
+       balance and HD2 rows at its 0.2% share.
+     - those rows at every corner
+   * - 20
+     - Each core node carried 5 to 8% HD2 on its own and the halves differed by up to 14% in
+       swing, so the balanced cancellation left 0.73% HD2 on V1, and -12 mV and +31 mV of
+       systematic offset.
+     - high
+     - Both COA outputs through alike paths and a common-mode loop fast at 2f; the core servo
+       takes out the systematic offset.
+     - ``coa`` rows; ``thd`` row at every corner
+   * - 21
+     - At VTUNE = 0.4 V at tt the amplitude loop let go (264 and 327 mV, 6.9% THD), because
+       VC1 - VC2 of 28 mV lay under the agc's high clamp at VC1 - 40 mV.
+     - high
+     - The re-centred law keeps VC1 - VC2 at 44 mV or more there, and the high clamp is set
+       between VC2 and VC1 rather than from VC1.
+     - ``amplitude_ends`` row at every corner

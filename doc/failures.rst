@@ -62,6 +62,18 @@ Core and start-up
 - **Servo loop rang at about 100 kHz after the delayed enable (tt).** During the hold the offset
   gain is larger than in operation, which raised the servo crossover towards its 80 kHz prefilter
   pole. Fix: the prefilter pole is at 160 kHz and the hold keeps G4 above 3/4 G.
+- **Cores railed during the hold (tt, mismatch samples 5 and 8).** The servo starts from no trim
+  and slews about 6 mV/us, so a core with a large offset railed at the EN edge, and the output
+  servos then took 40 us to bring OUTQ back from 0 V, while the agc read that offset as amplitude.
+  Fix: about 5 kohm (nfet_01v8 0.42/0.5) across each output pair until the delayed enable, which
+  bounds the differential swing while the servo still sees the COAs' output current. All ten
+  samples of the next mismatch run regulated.
+- **Delayed enable never rose at ff_hot.** The supply monitor's SOK rests at VCM, not at VSS,
+  and at ff_hot 0.54 V half-opened the nfet_01v8 that empties TD, which held TD at 0.23 V. Fix:
+  two stages between SOK and that switch give a full-swing DIP.
+- **Start-up burst 2.6 times the swing (ss_cold).** The integrator's preset VPRE = VC2 - 40 mV
+  made G4 = 1.4 G at release, on top of the kick, and V2P reached 198 mV from VCM. Fix: d of
+  20 mV (145 mV).
 - **t90 read the start-up disturbance as the rise.** The first cycles after EN, before the core is
   released, contain swings that the cycle-by-cycle amplitude took for a full output. Fix: the rise
   time is taken from the first cycle after which the amplitude stays above 90% of its final value.
