@@ -18,7 +18,7 @@ XCFI FIP FIN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 
 * PAIR I
 * long and narrow, so the pair stays linear over about 0.3 V and the trim node slews
-* about 6 mV/us with a loop crossover near 15 kHz
+* about 3 mV/us with a loop crossover near 8 kHz at VTUNE = 1.0 V
 XMI1 DIL FIP TI VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMI2 DIR FIN TI VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * one-fifth mirrors, finger for finger, set the integrator's gain; L = 16 keeps the
