@@ -1,4 +1,4 @@
-COA block bench: current gain, loop margin, output current, offset and supply
+COA block bench: current gain, loop margin, output current, offset, supply and distortion
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include "../cells/doccii.cir"
 .include "../cells/cmfb.cir"
@@ -10,6 +10,7 @@ COA block bench: current gain, loop margin, output current, offset and supply
 VDDA VDDA 0 {vdd}
 VDDB VDDB 0 {vdd}
 VDDC VDDC 0 {vdd}
+VDDD VDDD 0 {vdd}
 VCM VCM 0 0.5
 VG VG 0 0.5
 VC1 VC1 0 1.4
@@ -65,6 +66,43 @@ VOPC OPC 0 0.65
 VONC ONC 0 0.35
 IDC 0 PC dc 0
 
+* DISTORTION
+* Unity gain through 2 pF a side in and 2 pF a side back, at the core's swing of 75 mV a side,
+* so the feedback is linear. A servo on a 1 F integrator closes the loop at DC only. The two
+* quads at the outputs are crossed against each other, so their differential currents cancel.
+* They load each output as R3 and R4 do in the core and feed the inputs the quads' 2f common-mode
+* current.
+ID1 ID1 0 5u
+ID2 ID2 0 5u
+ID3 ID3 0 5u
+ID4 ID4 0 5u
+XD VDDD 0 PD ND OPD OND VCM ID1 ID2 ID3 ID4 coa
+VSP VSP 0 dc 0.5 sin(0.5 75m 1meg)
+VSN VSN 0 dc 0.5 sin(0.5 -75m 1meg)
+RSP VSP V2PD 1k
+RSN VSN V2ND 1k
+XC2AD V2PD PD sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC2AE V2ND ND sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC2BD OND PD sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC2BE OPD ND sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XLD1 OPD OND PD ND VC1D VC2D 0 quad
+XLD2 OND OPD PD ND VC1D VC2D 0 quad
+GDS 0 SRVD OPD OND 1u
+CDS SRVD 0 1
+GDP PD 0 SRVD 0 1u
+GDN 0 ND SRVD 0 1u
+* The quads' gates follow the corner as tune sets them: VC2 from two quad devices at 1 uA each
+* on VCM + 0.1 V, and VC1 0.1 V above it.
+VAPD APD 0 0.6
+IRD VDDD VC2D 2u
+XRD1 VC2D VC2D APD 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRD2 VC2D VC2D APD 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+VGAPD VC1D VC2D 0.1
+CDP PD 0 200f
+CDN ND 0 200f
+CDOP OPD 0 20f
+CDON OND 0 20f
+
 .control
 op
 let idd_ua = -i(vdda)*1e6
@@ -75,8 +113,19 @@ print idd_ua vos_mv vcm_out_mv
 ac dec 10 1e5 1e9
 let a = (i(vmpa)-i(vmna))/4
 let aph = 180*vp(a)/pi+90
-meas ac a_db find vdb(a) at=1.25e6
-meas ac phase_deg find aph at=1.25e6
+meas ac a_band_db find vdb(a) at=1.25e6
+meas ac a_top_db find vdb(a) at=1.4e6
+meas ac phase_band_deg find aph at=1.25e6
+meas ac phase_top_deg find aph at=1.4e6
+let a_db = a_top_db
+if a_band_db lt a_top_db
+  let a_db = a_band_db
+end
+let phase_deg = phase_top_deg
+if abs(phase_band_deg) gt abs(phase_top_deg)
+  let phase_deg = phase_band_deg
+end
+print a_db phase_deg
 let ic = (i(vmpb)-i(vmnb))/2
 let t = -ic/(1+ic)
 let tph = 180+180*cph(t)/pi
@@ -101,5 +150,40 @@ if on_sink < ipk_ua
   let ipk_ua = on_sink
 end
 print op_source op_sink on_source on_sink ipk_ua
+
+* five whole cycles after the common mode has settled
+* The chokes of the gain section are shortened first, because at 1 GH they stop the transient's
+* time step at its first point. That section stays at its operating point.
+alter lfp = 1m
+alter lfn = 1m
+tran 1n 12u 7u
+linearize v(opd) v(ond)
+let w = 2*pi*1e6*time
+let vp = v(opd)
+let vn = v(ond)
+let vd = vp - vn
+let p1 = sqrt(mean(vp*cos(w))^2 + mean(vp*sin(w))^2)
+let p2 = sqrt(mean(vp*cos(2*w))^2 + mean(vp*sin(2*w))^2)
+let n1 = sqrt(mean(vn*cos(w))^2 + mean(vn*sin(w))^2)
+let n2 = sqrt(mean(vn*cos(2*w))^2 + mean(vn*sin(2*w))^2)
+let d1 = sqrt(mean(vd*cos(w))^2 + mean(vd*sin(w))^2)
+let dh = 0
+let k = 2
+while k le 9
+  let dh = dh + mean(vd*cos(k*w))^2 + mean(vd*sin(k*w))^2
+  let k = k + 1
+end
+let amp_op_mv = 2e3*p1
+let amp_on_mv = 2e3*n1
+let balance_pct = 200*(p1 - n1)/(p1 + n1)
+let hd2_op_pct = 100*p2/p1
+let hd2_on_pct = 100*n2/n1
+let hd2_pct = hd2_op_pct
+if hd2_on_pct gt hd2_op_pct
+  let hd2_pct = hd2_on_pct
+end
+let thd_pct = 100*sqrt(dh)/d1
+let cm_dc_mv = 1e3*(mean(vp + vn)/2 - 0.5)
+print amp_op_mv amp_on_mv balance_pct hd2_op_pct hd2_on_pct hd2_pct thd_pct cm_dc_mv
 .endc
 .end
