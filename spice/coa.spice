@@ -1,16 +1,25 @@
 .subckt coa VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4
 
 * INPUT CONVEYORS
-* XREF tied to X and YREF tied to Y leave the degeneration resistor and the compensation
-* capacitor of the input conveyors without current. YB, from the replica loop in the
-* common-mode cell, holds P and N at VCM. The spare Z outputs go to VDD, because into OP and
-* ON they would turn common-mode input current into differential output.
-XD1 VDD VSS YB P VDD G P YB IB1 doccii
-XD2 VDD VSS YB N G VDD N YB IB2 doccii
+* The second follower of each input conveyor drives only its own sink (XR1, XR2) and carries the
+* static current that balances G. YB, from the replica loop in the common-mode cell, holds P and
+* N at VCM. The spare Z outputs go to VDD.
+XD1 VDD VSS YB P VDD G XR1 YB IB1 doccii
+XD2 VDD VSS YB N G VDD XR2 YB IB2 doccii
 
 * OUTPUT CONVEYOR
-XD3 VDD VSS G X3 OP ON REF VSS IB3 doccii
+* G against YB across the degeneration resistor, so OP and ON come from mirror-image halves and
+* X3 and X3R sit at VCM like P and N
+XD3 VDD VSS G X3 OP ON X3R YB IB3 doccii
+* 12 kohm and the two followers give about 0.2 mS from G to each output
+XRD X3 X3R VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=12 mult=1 m=1
 
-* COMMON MODE AND REFERENCE
+* COMPENSATION
+* 5 kohm and 1 pF put a zero near 28 MHz on the gain node
+XRZ G GZ VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=5 mult=1 m=1
+XCC GZ VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
+
+* COMMON MODE
+* REF is the output common mode as the cmfb senses it
 XCM VDD VSS OP ON VCM YB REF IB4 cmfb
 .ends
