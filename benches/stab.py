@@ -9,8 +9,6 @@ import sys
 COA_LEVEL = "spice/coa.spice"
 SWEEP = "dec 20 1 3g"
 BIAS = "5u"
-TRIM_CEILING_DB = -6
-TRIM_FLOOR_DB = -80
 
 
 class BenchError(Exception):
@@ -136,14 +134,14 @@ def coa_loops(name, prefix, level, added, records, base):
     names = {port.lower(): net for port, net in zip(level["ports"], base)}
     names.update({port.lower(): f"{prefix}_{port.lower()}" for port in added})
     nets = base + [names[port.lower()] for port in added]
-    common = [(names[driver.lower()], names[load.lower()]) for _, net, driver, load in records
-              if net.upper() in ("OP", "ON")]
-    if len(common) != 2:
-        raise BenchError(f"{level['name']} holds {len(common) // 2} cmfb instances, expected one")
-    loops = [Loop(f"{name}_cm", "cm", common, trim=True)]
+    loops = []
     for _, net, driver, load in records:
-        if net.upper() == "RX":
+        if net.upper() == "REF":
+            loops.append(Loop(f"{name}_cm", "se", [(names[driver.lower()], names[load.lower()])]))
+        elif net.upper() == "RX":
             loops.append(Loop(f"{name}_replica", "se", [(names[driver.lower()], names[load.lower()])]))
+    if len(loops) != 2:
+        raise BenchError(f"{level['name']} holds {len(loops)} cmfb loops, expected two")
     return nets, loops
 
 
@@ -179,15 +177,12 @@ def place(cell, name, breaks, nets, prefix):
 # LOOPS
 # Each loop is a name, a mode and its probes (a series source from driver net to load net and a
 # shunt current into the driver net). Sources are added with zero AC drive and switched in turn.
-# A trim loop is one whose gain may stay below unity at every frequency. It then has no phase
-# margin, and must instead stay at least 6 dB below unity while still reading as a live loop.
 
 class Loop:
-    def __init__(self, name, mode, probes, trim=False):
+    def __init__(self, name, mode, probes):
         self.name = name
         self.mode = mode
         self.probes = probes
-        self.trim = trim
 
     def sources(self):
         lines = []
@@ -201,9 +196,7 @@ class Loop:
         # AC magnitude of each series and each shunt source, for a unit injection in the loop's mode
         if self.mode == "se":
             return 1.0, 1.0
-        if self.mode == "dm":
-            return 0.5, 1.0
-        return 1.0, 0.5
+        return 0.5, 1.0
 
     def vectors(self):
         names = [f"v({driver})" for driver, _ in self.probes]
@@ -265,12 +258,9 @@ def return_ratio(loop, folder):
             raise BenchError(f"{loop.name}: the two runs differ in frequency")
         if loop.mode == "se":
             a, b, c, d = first[0], first[1], second[0], second[1]
-        elif loop.mode == "dm":
+        else:
             a, b = first[0] - first[1], (first[2] - first[3]) / 2
             c, d = second[0] - second[1], (second[2] - second[3]) / 2
-        else:
-            a, b = (first[0] + first[1]) / 2, first[2] + first[3]
-            c, d = (second[0] + second[1]) / 2, second[2] + second[3]
         denominator = 2 * (b * c - a * d) + a + d
         if denominator == 0 or denominator == 1:
             raise BenchError(f"{loop.name}: degenerate probe data at {f1:.4g} Hz")
@@ -314,9 +304,10 @@ def build(netlist_text, coa_text, netlist, header, folder):
         raise BenchError(f"{COA_LEVEL} holds no coa")
 
     # COA LEVEL
-    # The cmfb is opened at its sense gates and at the replica amplifier's input (RX), which
-    # follows YB through two source followers. Both COAs use the opened copy.
-    cmfb_breaks = [("OP", "mos"), ("ON", "mos"), ("RX", "mos")]
+    # The cmfb is opened at its amplifier's gate on the sensed output common mode (REF) and at
+    # the replica amplifier's input (RX), which follows YB through two source followers. Both
+    # COAs use the opened copy.
+    cmfb_breaks = [("REF", "mos"), ("RX", "mos")]
     cmfb_open, cmfb_added = open_cell(cells["cmfb"], "cmfb_open", cmfb_breaks)
     opened = {"cmfb": ("cmfb_open", cells["cmfb"]["ports"], [net for net, _ in cmfb_breaks], cmfb_added)}
     coa_open, coa_added, coa_records = open_level(levels["coa"], "coa_open", opened)
@@ -497,12 +488,6 @@ def main():
     figures = []
     for loop in loops:
         frequency, ratio = return_ratio(loop, folder)
-        peak = 20 * math.log10(max(max(abs(value) for value in ratio), 1e-15))
-        if loop.trim and peak < 0:
-            if not TRIM_FLOOR_DB < peak < TRIM_CEILING_DB:
-                raise BenchError(f"{loop.name}: peak loop gain {peak:.1f} dB is outside the trim loop's range")
-            figures.append(f"tpeak_{loop.name}_db = {peak:.2f}")
-            continue
         try:
             cross, pm = margin(frequency, ratio)
         except BenchError as error:
