@@ -118,6 +118,30 @@ COA
   on V1P alone), because its class-A outputs came from unlike mirror paths. The second cut fixed
   it (0.9% at the outputs).
 
+- **Flat top at ff_cold (6.74%).** The output conveyor's X follower in COA1 cut off at the
+  negative peak of X3, where the X current reached about 10 uA against its 8 uA bias, and a
+  -71/+190 mV differential offset with no mismatch made it worse. Fix: the output conveyor is a
+  push-pull pair (up to 32 uA) against YB, and all mirrors are built from one unit.
+- **5 to 8% HD2 on each core node.** The quads' own square-law common-mode current flowed into a
+  node held only by the quads (about 11 kohm). Fix: a common-mode loop at about 6 to 8 MHz.
+- **Halves unequal.** ZN had one more mirror than ZP, and the DC offset turned the quads' square
+  law into common mode at f. Fix: mirror-image halves, each output the copy of one follower
+  sourced against the copy of the other sunk.
+- **COA offset of 50 mV at ss_cold and ff_cold.** At ss and ff the kit moves the current of a
+  finger with the number of fingers, by up to 25%, so mirrors with unequal finger counts went
+  wrong. Fix: every mirror is repeated from one unit device.
+- **Gain node at 0.8 V (ss_cold, 0.95% bench THD).** The output conveyor's level-shift source ran
+  into triode. Fix: YB as the output conveyor's reference.
+- **All-pass margin 27 deg.** Feeding both inputs to both conveyors halved the X resistance.
+  Fix: one follower a conveyor input, the second follower into a dummy sink.
+- **All-pass margin 28.7 deg at ff_hot.** The diode cascodes went into triode. Fix: no cascode on
+  the diodes, so every copy shares the same Vds error.
+- **Bench chokes stopped the distortion transient at its first step** (1 GH). Fix: a 1 F DC
+  servo, and the chokes are shorted before the transient.
+- **Hand re-runs ran at 1.8 V at every corner.** signoff puts the corner's ``.param vdd`` after
+  ``.endc``, so a hand deck cut at ``.control`` keeps the deck's own 1.8 V. Hand re-runs now keep
+  the whole tail of the run deck.
+
 tune and vcm
 ------------
 
@@ -174,6 +198,11 @@ agc
 
 Benches
 -------
+
+- **bands: no operating point at ff_cold with VTUNE = 0.6 V.** With EN low the core and buffer
+  nodes are held only by leakage, and Newton found no operating point, so ngspice took a
+  transient one. Fix: the bench accepts a transient operating point only when it completes, and
+  says so on stderr.
 
 - **EN of the start bench stuck at 1 V.** ngspice pasted ``{1 - ramp}`` into the B-source
   expression without parentheses, so ``... + 1 - 0 * v(step)`` was read. Fix: parentheses in the
