@@ -53,7 +53,7 @@ XMB6 N A2O VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad='int((nf+1)/2) * 
 Cwire_A2O A2O VSS 3f
 
 * TUNING CURRENT
-* Rt of 12 segments; with the 10 kohm source the core runs near 1.7 MHz at VTUNE = 1.6 V (tt)
+* Rt of 11 segments; with the 10 kohm source the core runs near 1.6 MHz at VTUNE = 1.6 V (tt)
 XRT1 VTUNE RT1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
@@ -64,12 +64,11 @@ XRT7 RT6 RT7 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT8 RT7 RT8 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT9 RT8 RT9 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 XRT10 RT9 RT10 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT11 RT10 RT11 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT12 RT11 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
+XRT11 RT10 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
 * Ru of about Rt / 5.4 moves the zero of the law below ground, V0 near -0.08 V
-XRU1 AP RU1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=37 mult=1 m=1
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=37 mult=1 m=1
-XRU3 RU2 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=37 mult=1 m=1
+XRU1 AP RU1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34 mult=1 m=1
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34 mult=1 m=1
+XRU3 RU2 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34 mult=1 m=1
 
 * VC1 INTEGRATOR
 * an offset between N and P moves Gd by about 4% per mV, so the pair is large
