@@ -30,7 +30,7 @@ CLQ outq 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 120u 0 10n
+tran 5n 80u 0 10n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

@@ -34,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 
 * EN toggled
-tran 5n 110u 0 10n
+tran 5n 90u 0 10n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)
@@ -43,7 +43,7 @@ wrdata toggle.txt di dq
 * supply dip
 alterparam dip=1
 reset
-tran 5n 110u 0 10n
+tran 5n 90u 0 10n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)
