@@ -89,16 +89,17 @@ xschem and checks the netlist against the description. The levels above are SPIC
 
 | block | file | ports | function |
 |---|---|---|---|
-| doccii | cells/doccii.cir | VDD VSS Y X ZP ZN XREF YREF IB | dual-output CCII, Y to X by followers, Z twice X through cascoded mirrors; XREF ends the X degeneration, YREF the Y compensation |
-| cmfb | cells/cmfb.cir | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM; a replica loop sets the input conveyors' Y (YB) and a follower gives the degeneration reference (REF) |
-| coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 | three DOCCIIs and a cmfb |
+| doccii | cells/doccii.cir | VDD VSS Y X ZP ZN XREF YREF IB | dual-output CCII with two matched followers (Y to X, YREF to XREF); ZP and ZN are mirror images, each the copy of one follower sourced against the other sunk |
+| cmfb | cells/cmfb.cir | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM with a loop fast at 2f (REF is the sensed common mode); a replica loop sets the conveyors' Y reference (YB) |
+| coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 TRIM RST | two input conveyors, an output conveyor pair against YB, compensation at the gain node, a cmfb; TRIM moves the N input for the core servo, RST empties the trim while EN is low |
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
-| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK IBD1..IBD6 IBC1 IBC2 | two COAs, quads R1 R3 R4, six 2 pF MIMs, start-up kick |
+| servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input |
+| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six 2 pF MIMs, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
-| tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 replica, preset VPRE |
-| agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps, preset and hold |
-| outbuf | cells/outbuf.cir | VDD VSS INP INN VMID OUT ENDLY IB | differential to single-ended, gain 1, DC servo to VMID |
-| bias | cells/bias.cir | VDD VSS EN IBIAS ENDLY IBD1..IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2 | cascode mirrors from 10 uA, delayed enable |
+| tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 and VPRE replicas, integrator held until VC2 regulates |
+| agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one between VC2 and VC1), preset and hold |
+| outbuf | cells/outbuf.cir | VDD VSS INP INN VMID OUT ENDLY IB | differential to single-ended, gain 1, DC servo to VMID, shift that tracks a PMOS Vsg |
+| bias | cells/bias.cir | VDD VSS EN IBIAS VCM ENDLY ENB IBD1..IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2 IBS | cascode mirrors from 10 uA, delayed enable, supply monitor that restarts the delay after a dip |
 | roscoa | spice/roscoa.spice | VDD VSS EN IBIAS VMID VSET VTUNE OUTI OUTQ | the whole IP |
 
 ## Use
