@@ -433,7 +433,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
     ports.update(OP="c_v2p", ON="c_v2n")
     second, bias_second = connect(levels["coa"], dict(ports, P="c_p2", N="c_n2", TRIM="c_t2l"), "c2")
     servo, bias_servo = connect(cells["servo"], dict(supply, V1P="c_v1p", V1N="c_v1n", V2P="c_v2p",
-                                                     V2N="c_v2n", TRIM1="c_t1d", TRIM2="c_t2d"), "cs")
+                                                     V2N="c_v2n", TRIM1="c_t1d", TRIM2="c_t2d", ENDLY="vdd"), "cs")
     deck += ["", "VG4_DAMPED c_vg4 0 1.33"] + bias_first + bias_second + bias_servo + [
         "XC1 " + " ".join(first) + " coa",
         "XC2 " + " ".join(second) + " coa",

@@ -1,4 +1,4 @@
-.subckt servo VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IB
+.subckt servo VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB
 
 * BIAS
 * bias tree sinks 5 uA here
@@ -6,6 +6,11 @@ XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=5 ad='int((nf+1)/2) * W
 * about 0.1 uA for each pair
 XMTI TI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTQ TQ IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* Four times the tail until the delayed enable, so the trims slew about 13 mV/us while the
+* hold keeps the core balanced; one-sided offsets of 50 mV took 30 us at the normal tail.
+XMSW FS ENDLY VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTIF TI IB FS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTQF TQ IB FS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * PREFILTER I
 * 500 kohm a side and 1 pF across put a pole near 160 kHz, so the servo loop gain at the

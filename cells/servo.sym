@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 200 60 200 {}
-L 4 -60 0 -60 200 {}
-L 4 60 0 60 200 {}
+L 4 -60 220 60 220 {}
+L 4 -60 0 -60 220 {}
+L 4 60 0 60 220 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
 L 7 -80 20 -60 20 {}
 T {VDD} -55 14 0 0 0.2 0.2 {}
@@ -35,8 +35,11 @@ T {TRIM1} -55 134 0 0 0.2 0.2 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=TRIM2 dir=inout}
 L 7 -80 160 -60 160 {}
 T {TRIM2} -55 154 0 0 0.2 0.2 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=IB dir=inout}
+B 5 -82.5 177.5 -77.5 182.5 {name=ENDLY dir=inout}
 L 7 -80 180 -60 180 {}
-T {IB} -55 174 0 0 0.2 0.2 {}
-T {@symname} -55 205 0 0 0.3 0.3 {}
+T {ENDLY} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=IB dir=inout}
+L 7 -80 200 -60 200 {}
+T {IB} -55 194 0 0 0.2 0.2 {}
+T {@symname} -55 225 0 0 0.3 0.3 {}
 T {@name} -55 -25 0 0 0.3 0.3 {}

@@ -23,7 +23,7 @@ XC4N V2P N2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 * The quads multiply each COA's input offset by (g1 + g2)/(g1 - g2), about 4.5, and V2 takes
 * both COAs' share, which left mismatched cores outside the triode window with a second, railed
 * DC state. A slow servo nulls V1 through COA2's input and V2 through COA1's input.
-XSV VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IBS servo
+XSV VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 KICK IBS servo
 
 * BALANCED HOLD
 * Until the delayed enable, about 5 kohm across each output pair keeps the core inside the
