@@ -74,6 +74,15 @@ Core and start-up
 - **Start-up burst 2.6 times the swing (ss_cold).** The integrator's preset VPRE = VC2 - 40 mV
   made G4 = 1.4 G at release, on top of the kick, and V2P reached 198 mV from VCM. Fix: d of
   20 mV (145 mV).
+- **Relaxation cycle of the servo and the core at VTUNE = 0.4 V, ff_cold.** With VC1 - VC2 near
+  20 mV the quads multiply the offsets about four times more than at 1.0 V, which raised the
+  servo's loop gain, and the core flipped between rails every 40 us. Fix: the integrating
+  capacitor doubled to about 6 pF (regulated, 0.67 MHz).
+- **Trims too slow for the mirror-image COA (tt, mismatch).** Its native input offsets needed trims
+  of 100 to 140 mV in some samples, and at 1.6 to 3 mV/us the servo had not finished when the hold
+  ended, so the outputs carried offset for 40 us and the agc held the core damped. Fix, partial:
+  four times the servo tail during the hold. Samples 3, 4 and 9 of ten still did not regulate
+  within 80 us (see ``signoff/pending``).
 - **t90 read the start-up disturbance as the rise.** The first cycles after EN, before the core is
   released, contain swings that the cycle-by-cycle amplitude took for a full output. Fix: the rise
   time is taken from the first cycle after which the amplitude stays above 90% of its final value.
