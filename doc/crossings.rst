@@ -113,8 +113,9 @@ Misses, in bold, are the same rows that miss at the sign-off's own corners (``qu
 ``coa_gain``, both in ``signoff/pending``), and one that only a crossing shows:
 
 - ``tune_g_mid`` gives 23.9 uS with slow transistors and low passives, because Rt is low there.
-  With the MIM low as well, the core then runs about 20% fast at VTUNE = 1.0 V. The row is not
-  kept as a sign-off row, since the locked corners tie res and cap together, and it is listed in
-  ``signoff/pending`` as ``crossing-tune-low-passives``.
+  With the MIM low as well, the whole IP would run faster at VTUNE = 1.0 V than at any locked
+  corner; it was not run there. The locked corners tie res and cap to the transistors, so no
+  sign-off row covers this case, and it is listed in ``signoff/pending`` as
+  ``crossing-tune-low-passives``.
 
 No block stopped working at a crossing.
