@@ -128,9 +128,9 @@ XMA9 VG4 PO VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad='int((nf+1)/2) * W/n
 
 * FAST ATTACK
 * Pulls VG4 up hard once the peak exceeds the replica by about 50 mV, because the envelope
-* grows too fast at the preset for the linear loop alone to stop it. Twelve of the sixteen diode
-* fingers against one tail half trip the comparator when the REF side carries 1.2 times its share,
-* and the threshold is a tail finger, so the trip point follows the tail at every corner.
+* grows too fast at the preset for the linear loop alone to stop it. Twelve units of the NC diode
+* against one tail finger trip the comparator when the REF side carries 1.2 times its share, about
+* 30 mV of error, and the threshold follows the tail at every corner.
 XMA10A YA NC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMA10B YA NC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMA10C YA NC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
