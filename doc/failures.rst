@@ -202,6 +202,24 @@ agc
 - **agc amplitude 124.7 mV at ff_hot after that fix** (agc bench). Not mended yet; a standing
   current into VG4 or INT at 85 C, which the weaker OTA needs four times the error to cancel, is
   the likely cause.
+- **Regulated amplitude spread 100 to 199 mV under mismatch (tt).** The error amplifier balanced
+  at up to 47 mV between HOLD and REF (35 mV sigma): two separate small tails and narrow,
+  weak-inversion mirrors, multiplied by about 120 mV of degeneration. Fix: one tail with the
+  degeneration split to the sources, a 16/4 pair, standard-Vt mirrors from separate 1/8 units
+  (the kit scales a device's corner shift of Vt with its total width, which put a 16-finger diode
+  9% off its one-finger output at ss and ff), and a cascode on the sinking output against DIBL.
+  HOLD - REF is now 6.2 mV sigma over 20 samples, and the worse output 127 to 170 mV.
+- **Both clamp thresholds near 0.43 of their tails.** The 0.42 um PT reference carried 14% less
+  than its ratio, so the high clamp sank from VG4 at VC2 and the agc bench gave 187 mV at
+  ss_hot. Fix: a 1 um reference and matched threshold devices.
+- **Low-clamp mirror leaked 3.7 nA into VG4 at ff_hot** (low Vt), about 20 mV at the amplifier
+  input. Fix: standard-Vt mirror.
+- **Core dead for 50 to 90 us after a railed start under mismatch.** INT wound up towards the high
+  clamp while the outputs carried offset. Fix: when HOLD stays about 55 mV above REF for about
+  10 us, INT is preset to VPRE again, as after the delayed enable. A 90 mV threshold never
+  tripped in one sample, and without the 10 us delay it fired during ordinary starts.
+- **Tail node at -0.74 V on the enable edge.** Channel charge came from a bare node. Fix: 10 x 10
+  um MIM on the tail.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
   full-wave detector reads as a large one. Fix in the bench: the envelope is kept positive.
 
