@@ -9,6 +9,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import sine  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from stab import BenchError, header_lines  # noqa: E402
 
 CELLS = ["doccii", "cmfb", "quad", "vcm", "tune", "agc", "outbuf", "bias", "servo"]
 LEVELS = ["spice/coa.spice", "spice/core.spice", "spice/roscoa.spice"]
@@ -49,10 +51,6 @@ XIP vdd 0 en ibias vmid vset vtune outi outq roscoa
 CLI outi 0 2p
 CLQ outq 0 2p
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 class Missed(Exception):
@@ -228,20 +226,6 @@ def report(ends):
 
 
 # DECKS
-
-def header_lines():
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not os.path.isfile(header):
-        raise BenchError("SIGNOFF_HEADER does not name a file")
-    lines = [f".include {os.path.abspath(header)}"]
-    with open(header) as handle:
-        text = handle.read()
-    if not re.search(r"^\s*\.param\b.*\bvdd\s*=", text, re.IGNORECASE | re.MULTILINE):
-        if not os.environ.get("SIGNOFF_VDD"):
-            raise BenchError(f"neither {header} nor SIGNOFF_VDD sets the supply")
-        lines.append(f".param vdd={float(os.environ['SIGNOFF_VDD'])}")
-    return lines
-
 
 def deck(title, preamble, label, vtunes, settled):
     stop, step = (SETTLED_STOP, "10n") if settled else (SEARCH_STOP, "20n")

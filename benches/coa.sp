@@ -156,7 +156,7 @@ print op_source op_sink on_source on_sink ipk_ua
 * time step at its first point. That section stays at its operating point.
 alter lfp = 1m
 alter lfn = 1m
-tran 1n 12u 7u
+tran 4n 12u 7u
 linearize v(opd) v(ond)
 let w = 2*pi*1e6*time
 let vp = v(opd)
