@@ -1,56 +1,50 @@
 Bench CPU time
 ==============
 
-Each bench was run once at tt with ``/usr/bin/time signoff sim signoff/roscoa.toml BENCH
---corner tt`` on the committed circuit (schematic netlists). The figures are user plus system
-CPU seconds of the whole command, model loading and the post script included. Other simulations
-ran on the machine at the same time, so they are somewhat higher than on an idle machine (the osc
-bench took 57 s alone earlier the same day).
+The whole ``signoff run signoff/roscoa.toml`` of the circuit as it now stands (schematic
+netlists, seven cores, other simulations running beside it for part of the time) took
+10262 s of user time, that is 171 CPU-minutes, and 28 minutes 48 s of wall time. That is over the
+100 CPU-minute budget, and it is listed in ``signoff/pending``. The table gives, for each bench,
+the wall time from each run's deck to its last file, added up over the runs of that bench; with
+one ngspice thread a run this is close to its CPU time, but runs that shared a busy core read
+high. The two command benches (stab and bands) write their decks elsewhere, so their time is
+estimated from single runs at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs
-     - CPU s at tt
-     - per whole ``signoff run``
-   * - osc
-     - three transients: 120 us settled, 60 us and 40 us band ends
-     - 97
-     - five corners
+     - runs in a whole run
+     - seconds, summed
    * - mc
-     - one 120 us transient a sample
-     - about 30 (one osc settled run)
-     - 30 samples at tt
-   * - start
-     - 20 us after EN, 60 us supply ramp from zero
-     - 48
-     - five corners
-   * - stab
-     - AC loop gain of 14 loops by Tian's method
-     - 40
-     - five corners
+     - 30 samples at tt, 80 us each
+     - 2324
+   * - osc
+     - 5 corners, 120 + 100 + 70 us
+     - 1027
+   * - restart
+     - 5 corners, two 90 us runs
+     - 914
    * - coa
-     - AC and DC sweeps of one COA
-     - 23
-     - five corners
-   * - agc
-     - 80 us transient with a behavioural core, one AC run
-     - 4.4
-     - five corners
-   * - outbuf
-     - 20 us transient, AC runs
-     - 2.5
-     - five corners
-   * - tune
-     - DC at three VTUNE, one AC run
-     - 1.5
-     - five corners
-   * - quad
-     - four DC points, 4 us transient
-     - 1.5
-     - five corners
+     - 5 corners, AC, DC and a distortion transient
+     - 895
+   * - bands
+     - 5 corners, two 40 us searches and two 120 us settled runs
+     - about 650 (127 to 139 s a corner)
+   * - stab
+     - 5 corners, 19 loops by Tian's method
+     - about 450
+   * - faults (F2)
+     - the stability row again at 5 corners
+     - 437 (wall)
+   * - start
+     - 5 corners, 20 us after EN and a 60 us supply ramp
+     - 313
+   * - agc, outbuf, tune, quad
+     - 5 corners each
+     - 57
 
-The whole ``.ci/run`` on a fresh clone (netlists, pytest and the whole ``signoff run`` of
-``signoff/roscoa.toml``: five corners of every bench, 30 mismatch samples of ``mc``) took
-32.5 CPU-minutes of user time and 4 minutes 22 s on 8 cores. Its spec check took 256 s.
+After that run the coa bench's distortion transient was given a 4 ns step in place of 1 ns,
+which cuts most of its share; it has not been timed in a whole run since. Bringing the whole run
+under 100 CPU-minutes still needs the mismatch runs, the band-end runs and the restart runs
+shortened or merged.

@@ -9,7 +9,10 @@ COA integrator. Every resistor is a quad of four nfet_01v8_lvt in triode, driven
 between COA virtual grounds so that even orders cancel, and every capacitor is a 2 pF MIM a side.
 The loop oscillates at w = G/C. A master loop in `tune` forces a replica quad to
 (VTUNE - V0)/Rt, so mobility drops out of the frequency. An amplitude loop reads OUTI and OUTQ
-and sets the lower gate of R4, which holds the oscillation condition.
+and sets the lower gate of R4, which holds the oscillation condition. A slow servo in the core
+trims each COA's input offset, which the quads would otherwise multiply by 4 to 9 onto V1 and V2,
+and about 5 kohm across each core pair holds the core balanced until the delayed enable. A supply
+monitor restarts the delayed enable after a dip of the supply.
 
 ```
  VTUNE --> tune (replica quad, Rt) --VC1, VC2, VPRE--+
@@ -26,44 +29,51 @@ and sets the lower gate of R4, which holds the oscillation condition.
 ## Results
 
 Every figure below was simulated on the schematic netlists (xschem netlists of the leaf cells,
-SPICE levels above) with ngspice and the kit's combined models. They are the tt runs of the whole
-`signoff run` made by `.ci/run` on the committed circuit, and `signoff sim signoff/roscoa.toml
-BENCH --corner tt` gives the same. Nothing is drawn or extracted yet. The state at the
-other corners is in `signoff/pending`, and each unmet row there gives its figures.
+SPICE levels above) with ngspice and the kit's combined models, in the whole `signoff run
+signoff/roscoa.toml` of the committed circuit (its `spec/table.md`), before the last two
+bench-only changes (the coa bench's transient step and a shared helper in the bands bench).
+Nothing is drawn or extracted yet, so every figure is schematic. Each row gives its worst value
+over the five corners and the corner where it lies; the mismatch rows are 30 samples at tt.
 
-| figure | limit | tt | bench | met at tt |
-|---|---|---|---|---|
-| frequency at VTUNE = 1.0 V (`function_tt`) | 0.8 to 1.25 MHz | 0.866 MHz | osc | yes |
-| frequency at VTUNE = 0.4 V | at most 0.8 MHz | 0.253 MHz | osc | yes |
-| frequency at VTUNE = 1.6 V | at least 1.25 MHz | 1.393 MHz | osc | yes |
-| quadrature error | -3 to 3 deg | 0.85 deg | osc | yes |
-| THD, worse output (OUTI) | at most 1% | 0.91% (OUTQ 0.47%) | osc | yes |
-| amplitude, worse output (OUTI) | 120 to 180 mV | 140.1 mV (OUTQ 158.3 mV) | osc | yes |
-| supply current | at most 800 uA | 554 uA | osc | yes |
-| output offset, OUTI and OUTQ, no mismatch | (mc rows) | -0.49 mV, 0.07 mV | osc | - |
-| envelope drift, last two 10-cycle windows | at most 2% | 0.00004% | osc | yes |
-| amplitude spread over 20 cycles | at most 2% | 0.44% | osc | yes |
-| rise to 90% from EN (stretch) | at most 30 us | 17.8 us | osc | yes |
-| references ready after EN and after a supply ramp | at most 10 us | 8.8 us, 8.4 us | start | yes |
-| half amplitude after a supply ramp | at most 50 us | 12.2 us | start | yes |
-| phase margin, 12 loops | at least 45 deg | 53.1 deg (worst: outbuf servo in fast start) | stab | yes |
-| COA current gain at 1.25 MHz | at least 46 dB | 30.2 dB | coa | no |
-| COA excess phase at 1.25 MHz | -10 to 10 deg | 8.9 deg | coa | yes |
-| COA peak output current | at least 15 uA | 17.0 uA | coa | yes |
-| quad HD2, HD3 at 75 mV a side | 0.05%, 0.5% | 0.00008%, 0.36% | quad | yes |
-| quad conductance at VTUNE = 1.0 V | 10.1 to 15.7 uS | 12.5 uS | tune | yes |
-| VC1 at VTUNE = 1.6 V | at most 1.61 V | 1.433 V | tune | yes |
-| VCM | 0.45 to 0.6 V | 0.500 V | tune | yes |
-| output buffer gain error, THD | 2%, 0.2% | 0.78%, 0.25% | outbuf | THD no |
-| agc amplitude on a behavioural core | 139.5 to 160.5 mV | 150.8 mV | agc | yes |
+| row | limit | worst (corner) | met |
+|---|---|---|---|
+| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.114 MHz (tt) | yes |
+| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.390 MHz (ff_cold) | yes |
+| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.677 MHz (ff_cold) | yes |
+| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.316 MHz (ss_cold) | yes |
+| `quadrature` | -3 to 3 deg | 2.68 deg (ss_hot) | yes |
+| `thd`, worse output | at most 1% | 0.46% (ss_cold) | yes |
+| `amplitude`, worse output | 120 to 180 mV | 130.3 mV (ss_cold) | yes |
+| `supply` | at most 800 uA | 705 uA (tt) | yes |
+| `startup_amplitude` (stretch) | at most 30 us | 22.1 us (ss_cold) | yes |
+| `stability`, worst of 19 loops | at least 45 deg | 54.6 deg (ff_cold) | yes |
+| `agc_settled` | at most 2% | 0.07% (ff_cold) | yes |
+| `startup` | at most 10 us | 3.36 us (ss_hot) | yes |
+| `startup_oscillation` | at most 50 us | 22.0 us (ss_cold) | yes |
+| `restart_toggle`, EN low 5 us | at most 50 us | 21.0 us (ss_cold) | yes |
+| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 20.5 us (ss_hot) | yes |
+| `core_window`, core nodes from VCM in a start | at most 175 mV | 144.6 mV (ff_cold) | yes |
+| `tune_startup`, fall of VC1 | at most 100 mV | 10.7 mV (ss_hot) | yes |
+| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 129.1 mV (ss_cold) | yes |
+| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.788, 1.272 MHz (ff_cold) | yes |
+| `band_quadrature`, band ends | -3 to 3 deg | 4.08 deg (ss_hot, 1.25 MHz) | no |
+| `band_thd`, band ends | at most 1% | 0.59% (ss_cold) | yes |
+| `band_amplitude`, band ends | 120 to 180 mV | 130.2 mV (ss_cold) | yes |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | 16 of 30 samples late, see below | no |
+| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | 16 of 30 samples late | no |
+| `mc_amplitude` | 120 to 180 mV | 16 of 30 samples late | no |
+| `coa_gain` | at least 46 dB | 22.3 dB (ss_cold) | no |
+| `coa_thd`, `coa_hd2`, `coa_balance` | 0.2%, 2%, 2% | 0.15%, 0.89%, -0.05% | yes |
+| `quad_hd3` | at most 0.2% | 0.41% (ss_cold) | no |
+| `outbuf_thd`, `outbuf_gain` | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes |
+| `agc_amplitude`, `agc_ripple` | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes |
 
-The mismatch rows (`quadrature_mismatch`, `offset_i`, `offset_q`, `mc_amplitude`, 30 samples at
-tt) are judged in the whole `signoff run` only. In the run of `.ci/run` on the committed circuit,
-23 of the 30 samples gave no regular oscillation, because the COA offset rails the core; the 7 that
-ran gave 1.1 to 2.4 deg of quadrature error and -11.2 to 11.2 mV of output offset. Across the
-five corners the rows `function`, `quadrature`, `amplitude`, `agc_settled`, `osc_spread` and
-`stability` are met; THD, the band ends, start-up after a supply ramp and the COA gain are not
-(schematic, same run; `signoff/pending` gives each figure).
+In the mismatch run 14 of the 30 samples regulated within the 80 us run, and they gave 2.00 to
+3.19 deg of quadrature error, -7.7 to 7.6 mV of offset and 122.9 to 170.5 mV on the worse output.
+The other 16 start too late, because their COA offsets need trims that the core servo has not
+finished when the hold ends. The fault F2 (the COA's compensation capacitor left out) fails the
+stability row, as it must. `signoff/pending` lists every open row with its figures, and
+`doc/crossings.rst` the block benches at the crossings of supply, temperature and passives.
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
 
@@ -107,6 +117,7 @@ xschem and checks the netlist against the description. The levels above are SPIC
 ```
 make sim     # osc bench at tt, writes doc/osc_tt.png
 make test    # netlists from the schematics, pytest, signoff run, pending list
+make crossings  # block benches at the supply, temperature and passive crossings (not in CI)
 ```
 
 `make test` needs ngspice, xschem, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
@@ -118,3 +129,4 @@ not met yet are listed with their reasons in `signoff/pending`, which `make test
 - `doc/design_review.rst`: the review findings, their fixes and the rows that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/cpu_time.rst`: the CPU time of each bench.
+- `doc/crossings.rst`: the block benches at the crossings.
