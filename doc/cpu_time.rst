@@ -44,7 +44,8 @@ estimated from single runs at tt.
      - 5 corners each
      - 57
 
-After that run the coa bench's distortion transient was given a 4 ns step in place of 1 ns,
-which cuts most of its share; it has not been timed in a whole run since. Bringing the whole run
+After that run the coa bench's distortion transient was given a 4 ns step in place of 1 ns. The
+whole ``.ci/run`` on a fresh clone of the committed circuit then took 9908 s of user time
+(165 CPU-minutes) and 26 minutes 18 s on 8 cores, so the step saved little. Bringing the whole run
 under 100 CPU-minutes still needs the mismatch runs, the band-end runs and the restart runs
 shortened or merged.
