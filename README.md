@@ -46,7 +46,7 @@ over the five corners and the corner where it lies; the mismatch rows are 30 sam
 | `amplitude`, worse output | 120 to 180 mV | 130.3 mV (ss_cold) | yes |
 | `supply` | at most 800 uA | 705 uA (tt) | yes |
 | `startup_amplitude` (stretch) | at most 30 us | 22.1 us (ss_cold) | yes |
-| `stability`, worst of 19 loops | at least 45 deg | 54.6 deg (ff_cold) | yes |
+| `stability`, worst loop | at least 45 deg | 54.6 deg (ff_cold) | yes |
 | `agc_settled` | at most 2% | 0.07% (ff_cold) | yes |
 | `startup` | at most 10 us | 3.36 us (ss_hot) | yes |
 | `startup_oscillation` | at most 50 us | 22.0 us (ss_cold) | yes |
