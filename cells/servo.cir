@@ -6,11 +6,25 @@ XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=5 nf=5 ad='int((nf+1)/2) * W
 * about 0.1 uA for each pair
 XMTI TI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMTQ TQ IB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* Four times the tail until the delayed enable, so the trims slew about 13 mV/us while the
-* hold keeps the core balanced; one-sided offsets of 50 mV took 30 us at the normal tail.
+* HOLD PAIRS
+* Until the delayed enable each COA sits in its own output's hold, and its output shows its own
+* offset: V1 that of COA1 and V2 that of COA2, the other way round from the running core, where
+* V1 shows COA2's and V2 COA1's. A second pair for each trim, fed from the other channel's core
+* nodes and biased only during the hold, nulls each COA against its own output. Offsets of
+* 1 uA at the input drive a COA to its output limit, so these pairs see about 0.2 V and steer
+* fully: 1.5 uA through the one-fifth mirrors slews the trims about 35 mV/us, so trims of
+* 200 mV are reached within the hold. The long running pairs could not carry more than about
+* 0.1 uA at a 0.2 V input.
 XMSW FS ENDLY VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTIF TI IB FS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMTQF TQ IB FS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* 1.5 uA each, fifteen times the running tail
+XMTIH THI IB FS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=7.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMTQH THQ IB FS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=7.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* short and wide, in weak inversion at 0.75 uA, so 0.2 V steers them fully; polarity chosen so
+* that each hold loop is negative feedback (COA2's trim from V2, COA1's from V1)
+XMHI1 DIL V2N THI VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMHI2 DIR V2P THI VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMHQ1 DQL V1N THQ VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMHQ2 DQR V1P THQ VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * PREFILTER I
 * 500 kohm a side and 1 pF across put a pole near 160 kHz, so the servo loop gain at the

@@ -83,6 +83,21 @@ Core and start-up
   ended, so the outputs carried offset for 40 us and the agc held the core damped. Fix, partial:
   four times the servo tail during the hold. Samples 3, 4 and 9 of ten still did not regulate
   within 80 us (see ``signoff/pending``).
+- **Sixteen of 30 mismatch samples still started after the 80 us run (tt).** A re-run of sample
+  19 with the core and servo nodes saved showed why. During the hold each COA's own input offset
+  (about 1 uA) drove it to its output limit, so V1 and V2 sat at about +0.2 and -0.2 V across the
+  hold devices whatever the trims did; V1 then showed COA1's offset and V2 COA2's, the other way
+  round from the running core, so the servo, which trims COA2 from V1, saw no change from its own
+  trim. The long servo pair (0.42/20) also could not carry more than about 0.1 uA at 0.2 V (its
+  tail node sat at 1.71 V), so four times the tail gave no faster slew, and the trims reached
+  47 and 38 mV of the 180 and -60 mV they needed before the release. The core then railed, and
+  the running servo took 45 us to bring it back. Narrower hold devices (2 kohm, 600 ohm, 150 ohm)
+  left the COAs at their limit with less voltage. Fix: a second, short and wide pair for each trim,
+  fed from the other channel's core nodes and biased with 1.5 uA only during the hold, nulls each
+  COA against its own output at about 35 mV/us. Sample 19 then oscillated from the release at
+  13.5 us, and all 30 samples regulated in the next mismatch run (``signoff sim ... mc --samples
+  30``, schematic): mean +- 3 sigma of the quadrature error 0.74 to 3.96 deg, of the offsets
+  -12.7 to 11.0 mV, and amplitudes of 125 to 179 mV.
 - **t90 read the start-up disturbance as the rise.** The first cycles after EN, before the core is
   released, contain swings that the cycle-by-cycle amplitude took for a full output. Fix: the rise
   time is taken from the first cycle after which the amplitude stays above 90% of its final value.
