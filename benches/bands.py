@@ -228,7 +228,8 @@ def report(ends):
 # DECKS
 
 def deck(title, preamble, label, vtunes, settled):
-    stop, step = (SETTLED_STOP, "10n") if settled else (SEARCH_STOP, "20n")
+    stop = SETTLED_STOP if settled else SEARCH_STOP
+    step = "20n"  # 50 steps a cycle at 1 MHz; against 10 ns, 0.12% in frequency and 0.003% in THD
     probes = ["v(outi)", "v(outq)", "v(vmid)"]
     core = [f"v({node})" for node in CORE_NODES] if settled else []
     lines = [title] + preamble + [f".param vtune={vtunes[0]:.6f}", "", SOURCES, ".control", "set num_threads=1",

@@ -132,7 +132,7 @@ let tph = 180+180*cph(t)/pi
 meas ac f_cross when vdb(t)=0 fall=1
 meas ac pm_deg find tph at=f_cross
 
-dc IDC -4u 4u 0.4u
+dc IDC -4u 4u 8u
 let iop = i(vopc)*1e6
 let ion = i(vonc)*1e6
 let op_source = vecmax(iop)

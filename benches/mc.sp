@@ -30,7 +30,8 @@ CLQ outq 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 80u 0 10n
+* steps of at most 20 ns, 50 a cycle: against 10 ns the tt run moved 0.12% in frequency and 0.003% in THD
+tran 5n 80u 0 20n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

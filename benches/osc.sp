@@ -34,7 +34,8 @@ set wr_singlescale
 set wr_vecnames
 
 * settled run at mid tuning
-tran 5n 120u 0 10n
+* steps of at most 20 ns, 50 a cycle: against 10 ns the tt run moved 0.12% in frequency and 0.003% in THD
+tran 5n 120u 0 20n
 meas tran idd avg i(vdd) from=100u to=120u
 let idd_ua = -1e6 * idd
 print idd_ua
@@ -54,7 +55,7 @@ wrdata lo.txt di dq
 
 alterparam vtune=1.6
 reset
-tran 5n 70u 0 10n
+tran 5n 70u 0 20n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

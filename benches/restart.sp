@@ -34,7 +34,8 @@ set wr_singlescale
 set wr_vecnames
 
 * EN toggled
-tran 5n 90u 0 10n
+* steps of at most 20 ns, 50 a cycle: against 10 ns the tt run moved 0.12% in frequency and 0.003% in THD
+tran 5n 90u 0 20n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)
@@ -43,7 +44,7 @@ wrdata toggle.txt di dq
 * supply dip
 alterparam dip=1
 reset
-tran 5n 90u 0 10n
+tran 5n 90u 0 20n
 linearize v(outi) v(outq) v(vmid)
 let di = v(outi) - v(vmid)
 let dq = v(outq) - v(vmid)

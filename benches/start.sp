@@ -63,7 +63,8 @@ print core_excursion_mv
 * supply ramp from zero with EN high
 alterparam ramp=1
 reset
-tran 5n 60u 0 10n uic
+* steps of at most 20 ns, 50 a cycle: against 10 ns the tt run moved 0.12% in frequency and 0.003% in THD
+tran 5n 60u 0 20n uic
 let final_vcm = v(xip.vcm)[length(time) - 1]
 let final_vc1 = v(xip.vc1)[length(time) - 1]
 let final_vc2 = v(xip.vc2)[length(time) - 1]
