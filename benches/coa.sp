@@ -55,8 +55,9 @@ ITP 0 V1P dc 0 ac 1
 ITN 0 V1N dc 0 ac 1 180
 
 * OUTPUT CURRENT AT THE SWING ENDS
-* OP is held at VCM + 150 mV and ON at VCM - 150 mV while the input current is swept far
-* enough to run the output stage out.
+* OP is held at VCM + 150 mV and ON at VCM - 150 mV while the input current is set to -4 and
+* +4 uA, far enough to run the output stage out. A sweep in 0.4 uA steps at tt was flat beyond
+* 0.4 uA each way and took 49 s, each point with its own gmin stepping.
 IC1 IC1 0 5u
 IC2 IC2 0 5u
 IC3 IC3 0 5u
