@@ -478,6 +478,51 @@ def header_lines():
     return lines
 
 
+def run_ngspice(deck, folder, name):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"ngspice did not start: {error}") from None
+    with open(log_path) as log:
+        log_text = log.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log_path}")
+    for pattern in (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op", r"simulation\(s\) aborted"):
+        if re.search(pattern, log_text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"ngspice reported a problem ({pattern}); see {log_path}")
+
+
+def nodesets(path):
+    # node voltages of the operating point, as ngspice's print all writes them; branch currents
+    # and device-internal values carry a '#'
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} was not written")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+            if match is None:
+                raise BenchError(f"{path}: unread line: {line.strip()}")
+            name, value = match.groups()
+            if "#" in name:
+                continue
+            try:
+                float(value)
+            except ValueError:
+                raise BenchError(f"{path}: {name} has no value") from None
+            lines.append(f".nodeset v({name})={value}")
+    if not lines:
+        raise BenchError(f"{path} holds no node voltage")
+    return lines
+
+
 def main():
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(name):
@@ -492,9 +537,6 @@ def main():
     os.makedirs(folder, exist_ok=True)
 
     deck, loops = build(netlist_text, coa_text, netlist, header, folder)
-    path = os.path.join(folder, "stab.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
     init = os.path.join(folder, ".spiceinit")
     if not os.path.exists(init):
         with open(init, "w") as handle:
@@ -505,17 +547,17 @@ def main():
             if os.path.exists(stale):
                 os.remove(stale)
 
-    with open(os.path.join(folder, "stab.log"), "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"ngspice did not start: {error}") from None
-    log_text = open(os.path.join(folder, "stab.log")).read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {folder}/stab.log")
-    for pattern in (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op", r"simulation\(s\) aborted"):
-        if re.search(pattern, log_text, re.IGNORECASE | re.MULTILINE):
-            raise BenchError(f"ngspice reported a problem ({pattern}); see {folder}/stab.log")
+    # Every ac run solves the operating point again, and from the junctions' initial values the
+    # fixtures need gmin stepping, about 7 s at tt, 38 times. The point is solved once here, and
+    # .nodeset lines start each later solution from it (about 0.9 s).
+    circuit, control = deck.split("\n.control\n", 1)
+    points = os.path.join(folder, "op.txt")
+    if os.path.exists(points):
+        os.remove(points)
+    run_ngspice(circuit + "\n.control\nset num_threads=1\nop\nset width=1000\n"
+                f"print all > {points}\n.endc\n.end\n", folder, "stab_op")
+    deck = circuit + "\n" + "\n".join(nodesets(points)) + "\n.control\n" + control
+    run_ngspice(deck, folder, "stab")
 
     figures = []
     for loop in loops:
