@@ -314,6 +314,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
 
     mim = "sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1"
     kick = "sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1"
+    lead = "0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=3 mult=1 m=1"  # in series with C4, as in the core
     supply = {"VDD": "vdd", "VSS": "0"}
     loops = []
     copies = [cmfb_open, coa_open]
@@ -359,8 +360,10 @@ def build(netlist_text, coa_text, netlist, header, folder):
     deck += [""] + bias + [
         "XB " + " ".join(nets) + " coa_open",
         "XB_R4 hold hold b_p2 b_n2 vc1 vg4 0 quad",
-        f"XB_C4P b_v2nf b_p2 {mim}",
-        f"XB_C4N b_v2pf b_n2 {mim}",
+        f"XB_C4P b_v2nf b_p2z {mim}",
+        f"XB_C4N b_v2pf b_n2z {mim}",
+        f"XB_RZ4P b_p2 b_p2z {lead}",
+        f"XB_RZ4N b_n2 b_n2z {lead}",
         "LB_P b_v2n b_p2 1k",
         "LB_N b_v2p b_n2 1k",
         "XB_R1 b_v2n b_v2p hold hold vc1 vc2 0 quad",
@@ -445,8 +448,10 @@ def build(netlist_text, coa_text, netlist, header, folder):
         f"XC_C2AN c_v2n c_n1 {mim}",
         f"XC_C2BP c_v1n c_p1 {mim}",
         f"XC_C2BN c_v1p c_n1 {mim}",
-        f"XC_C4P c_v2n c_p2 {mim}",
-        f"XC_C4N c_v2p c_n2 {mim}",
+        f"XC_C4P c_v2n c_p2z {mim}",
+        f"XC_C4N c_v2p c_n2z {mim}",
+        f"XC_RZ4P c_p2 c_p2z {lead}",
+        f"XC_RZ4N c_n2 c_n2z {lead}",
     ]
     loops.append(Loop("servo_i", "se", [("c_t2d", "c_t2l")]))
     loops.append(Loop("servo_q", "se", [("c_t1d", "c_t1l")]))

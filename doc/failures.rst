@@ -122,6 +122,14 @@ COA
   unity-gain frequency and a compensation zero at the gain node. The gain at 1.25 MHz is now
   about 30 dB, which misses the block row (see ``signoff/pending``). The whole core still gives
   under 1 deg of quadrature error at tt.
+- **Quadrature error of 2.2 to 2.7 deg at VTUNE = 1.0 V and 4.08 deg at the 1.25 MHz band end
+  (ss_hot), whole sign-off run.** The COA's gain near 1 MHz (22 to 30 dB, the pending coa_gain
+  row) lets the integrator lag by about 1/A. Raising the gain had already cost the all-pass loop
+  its margin (the entry above). Fix: about 3 kohm in series with each integrating capacitor, a
+  lead of omega Rz C that grows with frequency as the lag does. Hand runs of the osc deck at tt
+  (60 us): 1.5, 3 and 4.5 kohm gave 0.85, -0.18 and -1.24 deg; with 3 kohm the band-end bench
+  gave -0.31 and 0.26 deg at ss_hot, and the osc bench -0.10 deg at ss_hot and -0.27 deg at
+  ff_cold (signoff sim, schematic). The frequency at one VTUNE rises about 4.6%.
 - **Degeneration divider drew 67 uA.** res_high_po is about 1 kohm per um of length at 0.35 um
   width (about 350 ohm/square), not the 2 kohm/square first assumed. Fix: the divider was replaced
   by a follower reference inside the cmfb cell.

@@ -16,8 +16,15 @@ XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 XCOA2 VDD VSS P2 N2 V2P V2N VCM IBD4 IBD5 IBD6 IBC2 TRIM2 RST coa
 * VG4 trims G4 around G, which holds the oscillation condition
 XR4 V1P V1N P2 N2 VC1 VG4 VSS quad
-XC4P V2N P2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-XC4N V2P N2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC4P V2N P2Z sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* PHASE LEAD
+* The COA's finite gain, 22 to 30 dB near 1 MHz, lets the integrator lag by about 2.5 deg, which
+* is the quadrature error. About 3 kohm in series with each integrating capacitor adds a lead of
+* omega Rz C, which grows with frequency as that lag does (tt, VTUNE = 1.0 V: 2.46 deg without,
+* -0.18 deg with, in a 60 us hand run of the osc deck).
+XRZ4P P2 P2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=3 mult=1 m=1
+XRZ4N N2 N2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=3 mult=1 m=1
 
 * OFFSET SERVO
 * The quads multiply each COA's input offset by (g1 + g2)/(g1 - g2), about 4.5, and V2 takes
