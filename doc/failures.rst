@@ -241,6 +241,14 @@ agc
   clamp while the outputs carried offset. Fix: when HOLD stays about 55 mV above REF for about
   10 us, INT is preset to VPRE again, as after the delayed enable. A 90 mV threshold never
   tripped in one sample, and without the 10 us delay it fired during ordinary starts.
+- **Restart held INT against the loop (tt, mismatch).** With the phase lead in the integrator the
+  core needs a little more G4, and in one sample of the next 30-sample run the oscillation grew
+  so slowly at the preset that the amplitude stayed under the restart's threshold: the restart
+  then kept INT at VPRE while the loop wanted it lower, and the outputs reached 41 mV by 80 us.
+  A lower low clamp (W 1.4 to 2.0 and 2.8) changed nothing, since INT, not the clamp, was held.
+  Fix: a comparator of INT against VPRE lets the restart act only while INT is above VPRE, where
+  a dead start leaves it. That sample then regulated (130 and 160 mV); one other still started
+  late after a burst and a quiet 25 us, and one regulated at 118 mV (see ``signoff/pending``).
 - **Tail node at -0.74 V on the enable edge.** Channel charge came from a bare node. Fix: 10 x 10
   um MIM on the tail.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
