@@ -241,6 +241,15 @@ agc
   clamp while the outputs carried offset. Fix: when HOLD stays about 55 mV above REF for about
   10 us, INT is preset to VPRE again, as after the delayed enable. A 90 mV threshold never
   tripped in one sample, and without the 10 us delay it fired during ordinary starts.
+- **OUTQ about 17% above OUTI at every corner, and two of 30 mismatch samples under 120 mV on
+  OUTI (113.2 and 118.2 mV, ``signoff sim ... mc --samples 30``, schematic).** The agc centres
+  the two outputs, and their ratio is the integrator's gain at the oscillation frequency, which
+  makes up for the all-pass section's magnitude there (about 0.86 with the COA's finite gain and
+  the capacitance at the virtual grounds); the agc's own mismatch then moves both outputs by
+  about 8 mV sigma. Tried: C2a 10% and 17% larger than C2b (hand runs of the osc deck at tt,
+  60 us) brought OUTQ/OUTI from 1.17 to 1.12 and 1.09, but lowered the frequency by 5% and 7%;
+  not adopted. The row stays in ``signoff/pending``; the three attempts on the mismatch rows are
+  the hold pairs of the servo, the restart comparator in the agc and this one.
 - **Restart held INT against the loop (tt, mismatch).** With the phase lead in the integrator the
   core needs a little more G4, and in one sample of the next 30-sample run the oscillation grew
   so slowly at the preset that the amplitude stayed under the restart's threshold: the restart

@@ -10,9 +10,11 @@ between COA virtual grounds so that even orders cancel, and every capacitor is a
 The loop oscillates at w = G/C. A master loop in `tune` forces a replica quad to
 (VTUNE - V0)/Rt, so mobility drops out of the frequency. An amplitude loop reads OUTI and OUTQ
 and sets the lower gate of R4, which holds the oscillation condition. A slow servo in the core
-trims each COA's input offset, which the quads would otherwise multiply by 4 to 9 onto V1 and V2,
-and about 5 kohm across each core pair holds the core balanced until the delayed enable. A supply
-monitor restarts the delayed enable after a dip of the supply.
+trims each COA's input offset, which the quads would otherwise multiply by 4 to 9 onto V1 and V2.
+Until the delayed enable about 5 kohm across each core pair holds the core balanced, and a faster
+pair of the servo nulls each COA against its own output, so the release starts from one DC state.
+About 3 kohm in series with each integrating capacitor gives the phase lead that the COA's finite
+gain takes away. A supply monitor restarts the delayed enable after a dip of the supply.
 
 ```
  VTUNE --> tune (replica quad, Rt) --VC1, VC2, VPRE--+
@@ -103,8 +105,8 @@ xschem and checks the netlist against the description. The levels above are SPIC
 | cmfb | cells/cmfb.cir | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM with a loop fast at 2f (REF is the sensed common mode); a replica loop sets the conveyors' Y reference (YB) |
 | coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 TRIM RST | two input conveyors, an output conveyor pair against YB, compensation at the gain node, a cmfb; TRIM moves the N input for the core servo, RST empties the trim while EN is low |
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
-| servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input |
-| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six 2 pF MIMs, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
+| servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input; until ENDLY, faster hold pairs null each COA against its own output |
+| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six 2 pF MIMs, 3 kohm phase lead in series with C4, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
 | tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 and VPRE replicas, integrator held until VC2 regulates |
 | agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one between VC2 and VC1), preset and hold |
