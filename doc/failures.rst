@@ -256,8 +256,9 @@ agc
   then kept INT at VPRE while the loop wanted it lower, and the outputs reached 41 mV by 80 us.
   A lower low clamp (W 1.4 to 2.0 and 2.8) changed nothing, since INT, not the clamp, was held.
   Fix: a comparator of INT against VPRE lets the restart act only while INT is above VPRE, where
-  a dead start leaves it. That sample then regulated (130 and 160 mV); one other still started
-  late after a burst and a quiet 25 us, and one regulated at 118 mV (see ``signoff/pending``).
+  a dead start leaves it. That sample then regulated (130 and 160 mV), and in the next 30-sample
+  run (the added devices draw the mismatch anew) every sample regulated, the envelope drifting
+  at most 2.3% over the last cycles; two stayed under 120 mV (next entry).
 - **Tail node at -0.74 V on the enable edge.** Channel charge came from a bare node. Fix: 10 x 10
   um MIM on the tail.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
