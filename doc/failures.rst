@@ -258,7 +258,7 @@ agc
   Fix: a comparator of INT against VPRE lets the restart act only while INT is above VPRE, where
   a dead start leaves it. That sample then regulated (130 and 160 mV), and in the next 30-sample
   run (the added devices draw the mismatch anew) every sample regulated, the envelope drifting
-  at most 2.3% over the last cycles; two stayed under 120 mV (next entry).
+  at most 2.3% over the last cycles; two stayed under 120 mV (the entry above).
 - **Tail node at -0.74 V on the enable edge.** Channel charge came from a bare node. Fix: 10 x 10
   um MIM on the tail.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
