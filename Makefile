@@ -1,6 +1,6 @@
 # Roscoa build, simulation and sign-off
 
-CELLS     := doccii cmfb quad vcm tune agc outbuf bias servo
+CELLS     := doccii cmfb quad quadin vcm tune agc outbuf bias servo
 CONFIGS   := $(wildcard signoff/*.toml)
 BUILD     := build
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)

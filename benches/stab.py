@@ -297,7 +297,7 @@ def margin(frequency, ratio):
 def build(netlist_text, coa_text, netlist, header, folder):
     cells = read_cells(netlist_text)
     levels = read_cells(coa_text)
-    for name in ("doccii", "cmfb", "quad", "tune", "vcm", "outbuf"):
+    for name in ("doccii", "cmfb", "quad", "quadin", "tune", "vcm", "outbuf"):
         if name not in cells:
             raise BenchError(f"cell {name} is not in the netlist")
     if "coa" not in levels:
@@ -313,6 +313,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
     coa_open, coa_added, coa_records = open_level(levels["coa"], "coa_open", opened)
 
     mim = "sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1"
+    mim_in = "sky130_fd_pr__cap_mim_m3_1 W=33.41 L=33.41 MF=1 m=1"  # C2a, 9/8 of C2b as in the core
     kick = "sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1"
     lead = "0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=3 mult=1 m=1"  # in series with C4, as in the core
     supply = {"VDD": "vdd", "VSS": "0"}
@@ -335,9 +336,9 @@ def build(netlist_text, coa_text, netlist, header, folder):
     nets, cmfb_loop = coa_loops("coa1", "a", levels["coa"], coa_added, coa_records, base)
     deck += [""] + bias + [
         "XA " + " ".join(nets) + " coa_open",
-        "XA_R1 hold hold a_p1 a_n1 vc1 vc2 0 quad",
-        f"XA_C2AP hold a_p1 {mim}",
-        f"XA_C2AN hold a_n1 {mim}",
+        "XA_R1 hold hold a_p1 a_n1 vc1 vc2 0 quadin",
+        f"XA_C2AP hold a_p1 {mim_in}",
+        f"XA_C2AN hold a_n1 {mim_in}",
         "XA_R3 a_v1nf a_v1pf a_p1 a_n1 vc1 vc2 0 quad",
         f"XA_C2BP a_v1nf a_p1 {mim}",
         f"XA_C2BN a_v1pf a_n1 {mim}",
@@ -366,9 +367,9 @@ def build(netlist_text, coa_text, netlist, header, folder):
         f"XB_RZ4N b_n2 b_n2z {lead}",
         "LB_P b_v2n b_p2 1k",
         "LB_N b_v2p b_n2 1k",
-        "XB_R1 b_v2n b_v2p hold hold vc1 vc2 0 quad",
-        f"XB_C2AP b_v2p hold {mim}",
-        f"XB_C2AN b_v2n hold {mim}",
+        "XB_R1 b_v2n b_v2p hold hold vc1 vc2 0 quadin",
+        f"XB_C2AP b_v2p hold {mim_in}",
+        f"XB_C2AN b_v2n hold {mim_in}",
         "CB_P2 b_p2 0 100f",
         "CB_N2 b_n2 0 100f",
         "CB_V2P b_v2p 0 20f",
@@ -441,11 +442,11 @@ def build(netlist_text, coa_text, netlist, header, folder):
         "XC1 " + " ".join(first) + " coa",
         "XC2 " + " ".join(second) + " coa",
         "XCS " + " ".join(servo) + " servo",
-        "XC_R1 c_v2n c_v2p c_p1 c_n1 vc1 vc2 0 quad",
+        "XC_R1 c_v2n c_v2p c_p1 c_n1 vc1 vc2 0 quadin",
         "XC_R3 c_v1n c_v1p c_p1 c_n1 vc1 vc2 0 quad",
         "XC_R4 c_v1p c_v1n c_p2 c_n2 vc1 c_vg4 0 quad",
-        f"XC_C2AP c_v2p c_p1 {mim}",
-        f"XC_C2AN c_v2n c_n1 {mim}",
+        f"XC_C2AP c_v2p c_p1 {mim_in}",
+        f"XC_C2AN c_v2n c_n1 {mim_in}",
         f"XC_C2BP c_v1n c_p1 {mim}",
         f"XC_C2BN c_v1p c_n1 {mim}",
         f"XC_C4P c_v2n c_p2z {mim}",

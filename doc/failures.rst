@@ -244,12 +244,13 @@ agc
 - **OUTQ about 17% above OUTI at every corner, and two of 30 mismatch samples under 120 mV on
   OUTI (113.2 and 118.2 mV, ``signoff sim ... mc --samples 30``, schematic).** The agc centres
   the two outputs, and their ratio is the integrator's gain at the oscillation frequency, which
-  makes up for the all-pass section's magnitude there (about 0.86 with the COA's finite gain and
-  the capacitance at the virtual grounds); the agc's own mismatch then moves both outputs by
-  about 8 mV sigma. Tried: C2a 10% and 17% larger than C2b (hand runs of the osc deck at tt,
-  60 us) brought OUTQ/OUTI from 1.17 to 1.12 and 1.09, but lowered the frequency by 5% and 7%;
-  not adopted. The row stays in ``signoff/pending``; the three attempts on the mismatch rows are
-  the hold pairs of the servo, the restart comparator in the agc and this one.
+  makes up for the all-pass section's magnitude there (about 0.86 with the COA's finite gain; the
+  wire capacitance at the virtual grounds made no difference when taken out). Hand runs of the
+  osc deck at tt (60 us) with one element changed: C2a 17% larger gave OUTQ/OUTI 1.09 and 7% less
+  frequency, R3 15% narrower 1.07 and -6.7%, R1 15% wider 1.10 and +5.7%, C2b 10% smaller 1.14
+  and +3.3%. Fix: R1 and C2a both at 9/8 of R3 and C2b, a gain of 9/8 with the section's phase
+  unchanged (1.04 and -0.4%; 1.16 gave 1.01). The next 30-sample run gave 121.0 to 166.5 mV on
+  the worse output.
 - **Restart held INT against the loop (tt, mismatch).** With the phase lead in the integrator the
   core needs a little more G4, and in one sample of the next 30-sample run the oscillation grew
   so slowly at the preset that the amplitude stayed under the restart's threshold: the restart

@@ -3,12 +3,14 @@
 
 * ALL-PASS SECTION
 XCOA1 VDD VSS P1 N1 V1P V1N VCM IBD1 IBD2 IBD3 IBC1 TRIM1 RST coa
-* R1 crossed, so it subtracts G1 V2 from the all-pass input
-XR1 V2N V2P P1 N1 VC1 VC2 VSS quad
+* R1 crossed, so it subtracts G1 V2 from the all-pass input. R1 and C2a are 9/8 of R3 and C2b,
+* a gain of 9/8 that makes up for the magnitude the COA's finite gain takes at the oscillation
+* frequency, so OUTI and OUTQ come out alike (see the quadin cell).
+XR1 V2N V2P P1 N1 VC1 VC2 VSS quadin
 XR3 V1N V1P P1 N1 VC1 VC2 VSS quad
-* 2 pF a side, bottom plates on the virtual grounds
-XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* 2 pF a side (C2a 2.25 pF), bottom plates on the virtual grounds
+XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=33.41 L=33.41 MF=1 m=1
+XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=33.41 L=33.41 MF=1 m=1
 XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
