@@ -182,3 +182,81 @@ findings are numbered on from the table above.
      - The re-centred law keeps VC1 - VC2 at 44 mV or more there, and the high clamp is set
        between VC2 and VC1 rather than from VC1.
      - ``amplitude_ends`` row at every corner
+
+Review of the compensation changes
+----------------------------------
+
+Four changes were reviewed from the specification and the plan alone before they were kept: a
+phase lead of about 3 kohm in series with each integrating capacitor, the all-pass section at a
+gain of 9/8 (R1 and C2a at 9/8 of R3 and C2b), hold pairs in the core servo, and a restart in the
+agc that acts only while INT is above VPRE. The review ran nothing. The findings are numbered on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The lead matches the integrator's 1/A lag only while A falls as 1/f, and corners that
+       pair fast transistors with high Rz C4 (or slow with low) could over- or under-compensate.
+     - medium
+     - Kept. The lead and the lag both grow with frequency, and the quadrature is judged at 1.0 V
+       and at both band ends at every corner. The whole IP was not run at the crossings of
+       transistors and passives; ``make crossings`` runs the block benches only.
+     - ``quadrature``, ``band_quadrature``, ``quadrature_mismatch`` rows
+   * - 23
+     - The lead changes COA2's feedback near 27 MHz, where its margin is decided, and the node
+       between C4 and Rz is no longer a virtual ground for the capacitor's bottom plate.
+     - medium
+     - The stab bench's integrator fixture and whole-core fixture carry Rz. The plate that faces
+       that node is a matter for the drawn core and its extraction.
+     - ``stability`` row (``pm_coa2_dm_deg``) at every corner
+   * - 24
+     - The lead and the 9/8 gain move the frequency at one VTUNE and are not in the plan's
+       model.
+     - medium
+     - Tuning rows and the band-end search run at every corner. The model must carry Rz and the
+       9/8 ratio when it is built.
+     - ``tuning_low``, ``tuning_high``, ``bands`` rows; ``model_agreement`` (pending)
+   * - 25
+     - The 9/8 gain departs from the plan's equal capacitors and identical quads, and a mismatch
+       between G1/G3 and C2a/C2b would split the all-pass pole and zero.
+     - low
+     - R1 keeps the quad's length and C2a is 9/8 of C2b in area, so the two ratios track. When
+       the core is drawn, R1 and C2a should be 9 units against 8.
+     - ``amplitude``, ``mc_amplitude``, ``band_amplitude`` rows
+   * - 26
+     - A fixed 9/8 cannot follow a loss that changes with corner and frequency, and R1 and C2a
+       load COA2 12.5% more.
+     - medium
+     - Both outputs are judged at 1.0 V, at 0.4 and 1.6 V and at both band ends at every corner,
+       and THD at ff_cold, where the output stage once flat-topped. G4 at the oscillation
+       condition moves from about 1.16 to 1.03 G, nearer the middle of the agc's range.
+     - ``amplitude``, ``amplitude_ends``, ``band_amplitude``, ``thd``, ``band_thd`` rows
+   * - 27
+     - The hold pairs close new loops during the hold, and their charge at release and leakage
+       at 85 C could add offset.
+     - medium
+     - In the hold each COA sits at its output limit, so the loop acts as a slewing integrator
+       until the trim nears its null; the stab bench, which linearises about one operating
+       point, does not cover it. The starts are judged on their waveforms at every corner and
+       under mismatch instead. Trim nodes before and after release were read only in hand runs
+       of one mismatch sample.
+     - ``core_window``, ``startup_oscillation``, ``restart_toggle``, ``restart_dip``,
+       ``offset_i``, ``offset_q``, ``mc_amplitude`` rows
+   * - 28
+     - The restart's comparator sits at its threshold once INT is preset, and could chatter.
+     - low
+     - Kept without hysteresis. Chatter would hold INT at VPRE, as the restart did before. A
+       forced dead start with INT at its minimum-G4 clamp was not run as a case of its own.
+     - ``restart_toggle``, ``restart_dip`` rows; mismatch run
+   * - 29
+     - The lead and the 9/8 gain make up for a COA at 22 to 30 dB against the plan's 46 dB, and
+       would need re-deriving if the COA changed.
+     - medium
+     - ``coa_gain`` stays in ``signoff/pending`` with the gain achieved and the reason.
+     - ``coa_gain`` row (pending)
