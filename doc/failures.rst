@@ -174,6 +174,19 @@ COA
   ``.endc``, so a hand deck cut at ``.control`` keeps the deck's own 1.8 V. Hand re-runs now keep
   the whole tail of the run deck.
 
+quad
+----
+
+- **HD3 of 0.34 to 0.41% against the quads' 0.2% share (quad bench, whole sign-off run).** In
+  triode with the bulk at VSS and about 0.3 V of overdrive, the bulk charge and the mobility's
+  fall with gate field leave a third-order term that the cross-coupling does not cancel. Tried
+  at ss_cold, the worst corner (quad bench, hand runs, 0.4119% as drawn): the same W/L at L = 8
+  and 16 gave 0.387% and 0.351% for four and sixteen times the area; L = 2 gave 0.530%; VC2
+  raised from 1.3 V to 1.4 and 1.5 V, beyond what the headroom plan leaves, gave 0.319% and
+  0.285%. None reaches 0.2%, so the quads stay as drawn and ``quad_hd3`` stays in
+  ``signoff/pending``. The output THD, which the quads' HD3 reaches partly cancelled in the
+  loop, is 0.24 to 0.48% at every corner.
+
 tune and vcm
 ------------
 
