@@ -3,14 +3,13 @@ import contextlib
 import io
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import sine  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from stab import BenchError, header_lines  # noqa: E402
+from stab import BenchError, header_lines, run_ngspice  # noqa: E402
 
 CELLS = ["doccii", "cmfb", "quad", "quadin", "vcm", "tune", "agc", "outbuf", "bias", "servo"]
 LEVELS = ["spice/coa.spice", "spice/core.spice", "spice/roscoa.spice"]
@@ -24,6 +23,8 @@ SEARCH_CYCLES = 5
 SETTLED_STOP = 120e-6
 SETTLED_CYCLES = 10
 SPREAD_CYCLES = 20
+PROBLEMS = (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op(?! started| finished successfully)",
+            r"simulation\(s\) aborted", r"timestep too small")
 SETTLED_LIMIT = 2.0  # %, drift and spread, as the agc_settled and osc_spread rows
 CORE_NODES = ["xip.v1p", "xip.v1n", "xip.v2p", "xip.v2n", "xip.vc1", "xip.vg4"]
 
@@ -259,30 +260,14 @@ class Simulator:
         self.environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
 
     def __call__(self, label, vtunes, settled):
-        path = os.path.join(self.folder, f"{label}.sp")
         title = f"Roscoa band ends: {label} runs"
-        with open(path, "w") as handle:
-            handle.write(deck(title, self.preamble, label, vtunes, settled))
         records = [os.path.join(self.folder, f"{label}_{index}.txt") for index in range(1, len(vtunes) + 1)]
         for record in records:
             if os.path.exists(record):
                 os.remove(record)
-
         log_path = os.path.join(self.folder, f"{label}.log")
-        with open(log_path, "w") as log:
-            try:
-                result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=log,
-                                        stderr=subprocess.STDOUT, env=self.environment)
-            except OSError as error:
-                raise BenchError(f"ngspice did not start: {error}") from None
-        with open(log_path) as log:
-            text = log.read()
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}; see {log_path}")
-        for pattern in (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op(?! started| finished successfully)",
-                        r"simulation\(s\) aborted", r"timestep too small"):
-            if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
-                raise BenchError(f"ngspice reported a problem ({pattern}); see {log_path}")
+        text = run_ngspice(deck(title, self.preamble, label, vtunes, settled), self.folder, label, PROBLEMS,
+                           self.environment)
         # With EN low the core and buffer nodes are held by leakage alone, and at some corners
         # Newton finds no operating point. ngspice's transient operating point then ramps the
         # sources from zero, which is a supply ramp with EN low: a start the IP must survive.

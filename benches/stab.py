@@ -484,23 +484,28 @@ def header_lines():
     return lines
 
 
-def run_ngspice(deck, folder, name):
+PROBLEMS = (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op", r"simulation\(s\) aborted")
+
+
+def run_ngspice(deck, folder, name, problems=PROBLEMS, environment=None):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as log:
         try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env=environment)
         except OSError as error:
             raise BenchError(f"ngspice did not start: {error}") from None
     with open(log_path) as log:
         log_text = log.read()
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {log_path}")
-    for pattern in (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op", r"simulation\(s\) aborted"):
+    for pattern in problems:
         if re.search(pattern, log_text, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"ngspice reported a problem ({pattern}); see {log_path}")
+    return log_text
 
 
 def nodesets(path):
