@@ -157,7 +157,8 @@ print op_source op_sink on_source on_sink ipk_ua
 * time step at its first point. That section stays at its operating point.
 alter lfp = 1m
 alter lfn = 1m
-tran 4n 12u 7u
+* 2 ns steps: at 4 ns the HD2 read 1.23% at tt, against 0.85% at 2 ns and 1 ns
+tran 2n 12u 7u
 linearize v(opd) v(ond)
 let w = 2*pi*1e6*time
 let vp = v(opd)
