@@ -286,6 +286,10 @@ Benches
   transient one. Fix: the bench accepts a transient operating point only when it completes, and
   says so on stderr.
 
+- **COA HD2 read 1.23% instead of 0.85% (coa bench, tt).** The distortion transient had been given
+  4 ns steps to save time, and at that step the HD2 of each output moved by about 40%; 2 ns and
+  1 ns agree within 1%. Fix: 2 ns. The whole-IP transients were checked the same way before their
+  largest step went from 10 to 20 ns (tt, 60 us: 0.12% in frequency and 0.003% in THD).
 - **EN of the start bench stuck at 1 V.** ngspice pasted ``{1 - ramp}`` into the B-source
   expression without parentheses, so ``... + 1 - 0 * v(step)`` was read. Fix: parentheses in the
   deck.
