@@ -130,6 +130,13 @@ COA
   (60 us): 1.5, 3 and 4.5 kohm gave 0.85, -0.18 and -1.24 deg; with 3 kohm the band-end bench
   gave -0.31 and 0.26 deg at ss_hot, and the osc bench -0.10 deg at ss_hot and -0.27 deg at
   ff_cold (signoff sim, schematic). The frequency at one VTUNE rises about 4.6%.
+- **coa_gain out of reach (22 to 30 dB against 46 dB near 1.25 MHz).** Above its dominant pole
+  the COA's gain is its unity-gain frequency over f, so 46 dB at 1.25 MHz needs a unity-gain
+  frequency near 250 MHz, while the input conveyor's X node puts a pole at 35 to 40 MHz inside
+  the all-pass loop (the entry above). The attempts were the first cut at 46 dB (no all-pass
+  margin), the mirror-image second cut (balanced outputs at a few dB less) and the present cut
+  with its compensation zero. The quadrature error that the 46 dB was budgeted for is taken out
+  by the phase lead instead, so the row stays in ``signoff/pending`` with its figures.
 - **Degeneration divider drew 67 uA.** res_high_po is about 1 kohm per um of length at 0.35 um
   width (about 350 ohm/square), not the 2 kohm/square first assumed. Fix: the divider was replaced
   by a follower reference inside the cmfb cell.
