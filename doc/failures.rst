@@ -133,7 +133,7 @@ COA
 - **coa_gain out of reach (22 to 30 dB against 46 dB near 1.25 MHz).** Above its dominant pole
   the COA's gain is its unity-gain frequency over f, so 46 dB at 1.25 MHz needs a unity-gain
   frequency near 250 MHz, while the input conveyor's X node puts a pole at 35 to 40 MHz inside
-  the all-pass loop (the entry above). The attempts were the first cut at 46 dB (no all-pass
+  the all-pass loop (the first entry of these three). The attempts were the first cut at 46 dB (no all-pass
   margin), the mirror-image second cut (balanced outputs at a few dB less) and the present cut
   with its compensation zero. The quadrature error that the 46 dB was budgeted for is taken out
   by the phase lead instead, so the row stays in ``signoff/pending`` with its figures.
