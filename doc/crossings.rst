@@ -20,9 +20,9 @@ run at the crossings.
      - ff, high passives
    * - quad_hd2 (0.05%)
      - 0.00006
-     - 0.0001
+     - 0.00011
      - 0.00006
-     - 0.0001
+     - 0.00011
    * - quad_hd3 (0.2%)
      - **0.41**
      - **0.34**
@@ -45,19 +45,19 @@ run at the crossings.
      - 30.7
    * - coa_thd (0.2%)
      - 0.142
-     - 0.104
+     - 0.106
      - 0.190
-     - 0.089
+     - 0.092
    * - coa_hd2 (2%)
-     - 0.79
-     - 0.91
-     - 0.80
-     - 0.98
+     - 0.82
+     - 0.88
+     - 0.90
+     - 0.83
    * - coa_balance (2%)
-     - 0.01
-     - -0.06
-     - 0.02
-     - -0.07
+     - -0.02
+     - -0.08
+     - 0.00
+     - -0.10
    * - tune_g_mid (14.1 to 22.3 uS)
      - 16.4
      - 20.9
@@ -94,20 +94,20 @@ run at the crossings.
      - 57.0
      - 78.6
    * - agc_amplitude (139.5 to 160.5 mV)
-     - 150.9
-     - 153.8
-     - 155.5
-     - 157.5
+     - 149.0
+     - 147.9
+     - 149.1
+     - 147.8
    * - agc_ripple (0.8 mV)
-     - 0.18
-     - 0.44
-     - 0.29
-     - 0.30
+     - 0.13
+     - 0.14
+     - 0.15
+     - 0.11
    * - agc_margin (45 deg)
-     - 61.2
-     - 74.1
-     - 57.1
-     - 80.2
+     - 54.7
+     - 53.3
+     - 52.7
+     - 53.0
 
 Misses, in bold, are the same rows that miss at the sign-off's own corners (``quad_hd3`` and
 ``coa_gain``, both in ``signoff/pending``), and one that only a crossing shows:
