@@ -297,6 +297,10 @@ Benches
   4 ns steps to save time, and at that step the HD2 of each output moved by about 40%; 2 ns and
   1 ns agree within 1%. Fix: 2 ns. The whole-IP transients were checked the same way before their
   largest step went from 10 to 20 ns (tt, 60 us: 0.12% in frequency and 0.003% in THD).
+- **COA THD of 0.66% at tt and 0.97% at ss_hot in the whole sign-off run.** KLU, chosen for
+  every run because it took 21% off a whole-IP transient with the same figures, found no
+  operating point for the coa bench, and ngspice's transient fallback left that bench unsettled
+  (0.11% with Sparse on the same deck). Fix: Sparse again for every run.
 - **EN of the start bench stuck at 1 V.** ngspice pasted ``{1 - ramp}`` into the B-source
   expression without parentheses, so ``... + 1 - 0 * v(step)`` was read. Fix: parentheses in the
   deck.
