@@ -102,8 +102,10 @@ XMR5 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) 
 XMR6 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMR7 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMR8 VPRE VPG AP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* d = 4 uA x 5 kohm; a larger d grew the start-up burst to 2.6 times the swing
-XRR2 VPG VPRE VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=5 mult=1 m=1
+* d = 4 uA x 2.5 kohm. 40 mV grew the start-up burst to 2.6 times the swing, and once the
+* all-pass gain of 9/8 lowered the G4 that oscillation needs, 20 mV took a core node 171 mV
+* from VCM at ff_cold (10 mV: 140 mV)
+XRR2 VPG VPRE VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=2.5 mult=1 m=1
 XCR2 VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 Cwire_VC2D VC2D VSS 3f
 Cwire_VPG VPG VSS 3f

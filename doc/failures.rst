@@ -74,6 +74,11 @@ Core and start-up
 - **Start-up burst 2.6 times the swing (ss_cold).** The integrator's preset VPRE = VC2 - 40 mV
   made G4 = 1.4 G at release, on top of the kick, and V2P reached 198 mV from VCM. Fix: d of
   20 mV (145 mV).
+- **Start-up burst 171 mV from VCM at ff_cold (whole sign-off run), against 175 mV.** The
+  all-pass gain of 9/8 lowered the G4 that oscillation needs from about 1.16 G to 1.03 G, so the
+  preset of d = 20 mV below VC2 released the core with about 10% of excess gain instead of none.
+  Fix: d of 10 mV. The start bench then gave 140 mV at ff_cold and 135 mV at ss_hot, and the
+  start at ss_hot came 3 us sooner (signoff sim, schematic).
 - **Relaxation cycle of the servo and the core at VTUNE = 0.4 V, ff_cold.** With VC1 - VC2 near
   20 mV the quads multiply the offsets about four times more than at 1.0 V, which raised the
   servo's loop gain, and the core flipped between rails every 40 us. Fix: the integrating
