@@ -121,6 +121,14 @@ COA
 - **Sink current of 11.6 uA at VCM + 150 mV.** The gain node bottomed out near 0.1 V. Fix: a 5:1 Z
   ratio and a 49 kohm divider at X.
 
+- **THD above 1% in 13 of 30 mismatch samples (0.25 to 1.98%, tt).** Nearly all of it is HD2, and
+  the core's differential nodes carry it before the buffers (sample 30: 1.70 and 1.97% on V1 and
+  V2). The kit's mismatch is a threshold shift, and a square-law mirror with a threshold error
+  copies a current with a term in its square root, which at the output stage's 90% modulation
+  gives HD2 of the order of the mismatch over the overdrive, different in each half. Hand runs of
+  sample 30: quads of four times the area (same W/L) changed nothing; the COA's mirror devices at
+  four times the area took it to 1.20 and 1.41%. Not mended yet: larger or degenerated mirrors
+  change the COA's poles, and the row ``thd_mismatch`` stays in ``signoff/pending``.
 - **46 dB of COA gain left the all-pass loop without margin.** The input conveyor's X resistance
   and the P-node capacitance put a pole near 35 to 40 MHz, and the feedback fraction tends to 1
   at high frequency, so the crossover sits near the COA's unity-gain frequency. Fix: a lower
