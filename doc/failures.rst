@@ -205,7 +205,7 @@ quad
   raised from 1.3 V to 1.4 and 1.5 V, beyond what the headroom plan leaves, gave 0.319% and
   0.285%. None reaches 0.2%, so the quads stay as drawn and ``quad_hd3`` stays in
   ``signoff/pending``. The output THD, which the quads' HD3 reaches partly cancelled in the
-  loop, is 0.24 to 0.48% at every corner.
+  loop, is 0.26 to 0.56% at every corner at VTUNE = 1.0 V (whole sign-off run).
 
 tune and vcm
 ------------

@@ -32,50 +32,54 @@ gain takes away. A supply monitor restarts the delayed enable after a dip of the
 
 Every figure below was simulated on the schematic netlists (xschem netlists of the leaf cells,
 SPICE levels above) with ngspice and the kit's combined models, in the whole `signoff run
-signoff/roscoa.toml` of the committed circuit (its `spec/table.md`), before the last two
-bench-only changes (the coa bench's transient step and a shared helper in the bands bench).
-Nothing is drawn or extracted yet, so every figure is schematic. Each row gives its worst value
-over the five corners and the corner where it lies; the mismatch rows are 30 samples at tt.
+signoff/roscoa.toml` that `.ci/run` made on a fresh clone of commit 8b09e08 (its
+`spec/table.md` and `spec/values.csv`). Nothing is drawn or extracted yet, so every figure is
+schematic. Each row gives its worst value over the five corners and the corner where it lies; the
+mismatch rows are 30 samples at tt.
 
 | row | limit | worst (corner) | met |
 |---|---|---|---|
-| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.114 MHz (tt) | yes |
-| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.390 MHz (ff_cold) | yes |
-| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.677 MHz (ff_cold) | yes |
-| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.316 MHz (ss_cold) | yes |
-| `quadrature` | -3 to 3 deg | 2.68 deg (ss_hot) | yes |
-| `thd`, worse output | at most 1% | 0.46% (ss_cold) | yes |
-| `amplitude`, worse output | 120 to 180 mV | 130.3 mV (ss_cold) | yes |
-| `supply` | at most 800 uA | 705 uA (tt) | yes |
-| `startup_amplitude` (stretch) | at most 30 us | 22.1 us (ss_cold) | yes |
+| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.157 MHz (tt) | yes |
+| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.438 MHz (ff_cold) | yes |
+| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.690 MHz (ff_cold) | yes |
+| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.379 MHz (ss_cold) | yes |
+| `quadrature` | -3 to 3 deg | 0.21 deg (ss_cold) | yes |
+| `thd`, worse output | at most 1% | 0.56% (ss_cold) | yes |
+| `amplitude`, worse output | 120 to 180 mV | 140.1 mV (ss_cold) | yes |
+| `supply` | at most 800 uA | 708 uA (tt) | yes |
+| `startup_amplitude` (stretch) | at most 30 us | 25.0 us (ss_cold) | yes |
 | `stability`, worst loop | at least 45 deg | 54.6 deg (ff_cold) | yes |
 | `agc_settled` | at most 2% | 0.07% (ff_cold) | yes |
-| `startup` | at most 10 us | 3.36 us (ss_hot) | yes |
-| `startup_oscillation` | at most 50 us | 22.0 us (ss_cold) | yes |
-| `restart_toggle`, EN low 5 us | at most 50 us | 21.0 us (ss_cold) | yes |
-| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 20.5 us (ss_hot) | yes |
-| `core_window`, core nodes from VCM in a start | at most 175 mV | 144.6 mV (ff_cold) | yes |
-| `tune_startup`, fall of VC1 | at most 100 mV | 10.7 mV (ss_hot) | yes |
-| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 129.1 mV (ss_cold) | yes |
-| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.788, 1.272 MHz (ff_cold) | yes |
-| `band_quadrature`, band ends | -3 to 3 deg | 4.08 deg (ss_hot, 1.25 MHz) | no |
-| `band_thd`, band ends | at most 1% | 0.59% (ss_cold) | yes |
-| `band_amplitude`, band ends | 120 to 180 mV | 130.2 mV (ss_cold) | yes |
-| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | 16 of 30 samples late, see below | no |
-| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | 16 of 30 samples late | no |
-| `mc_amplitude` | 120 to 180 mV | 16 of 30 samples late | no |
+| `startup` | at most 10 us | 3.34 us (ss_hot) | yes |
+| `startup_oscillation` | at most 50 us | 23.1 us (ss_cold) | yes |
+| `restart_toggle`, EN low 5 us | at most 50 us | 23.9 us (ss_cold) | yes |
+| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 23.1 us (ss_cold) | yes |
+| `core_window`, core nodes from VCM in a start | at most 175 mV | 142.2 mV (ff_hot) | yes |
+| `tune_startup`, fall of VC1 | at most 100 mV | 10.8 mV (ss_hot) | yes |
+| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 139.0 mV (ss_cold) | yes |
+| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.787, 1.270 MHz (ff_cold, ff_hot) | yes |
+| `band_quadrature`, band ends | -3 to 3 deg | -1.21 deg (ff_cold, 0.8 MHz) | yes |
+| `band_thd`, band ends | at most 1% | 0.68% (ss_cold) | yes |
+| `band_amplitude`, band ends | 120 to 180 mV | 140.0 mV (ss_cold) | yes |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -1.76 to 1.48 deg | yes |
+| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -1.76 to 1.48 deg | yes |
+| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -12.2 to 7.8 mV, -9.1 to 7.8 mV | yes |
+| `mc_amplitude` | 120 to 180 mV | 121.0 to 166.6 mV | yes |
+| `thd_mismatch`, worse output | at most 1% | 0.25 to 1.98%, 13 of 30 above 1% | no |
 | `coa_gain` | at least 46 dB | 22.3 dB (ss_cold) | no |
-| `coa_thd`, `coa_hd2`, `coa_balance` | 0.2%, 2%, 2% | 0.15%, 0.89%, -0.05% | yes |
+| `coa_thd`, `coa_hd2`, `coa_balance` | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes |
 | `quad_hd3` | at most 0.2% | 0.41% (ss_cold) | no |
 | `outbuf_thd`, `outbuf_gain` | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes |
 | `agc_amplitude`, `agc_ripple` | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes |
 
-In the mismatch run 14 of the 30 samples regulated within the 80 us run, and they gave 2.00 to
-3.19 deg of quadrature error, -7.7 to 7.6 mV of offset and 122.9 to 170.5 mV on the worse output.
-The other 16 start too late, because their COA offsets need trims that the core servo has not
-finished when the hold ends. The fault F2 (the COA's compensation capacitor left out) fails the
-stability row, as it must. `signoff/pending` lists every open row with its figures, and
-`doc/crossings.rst` the block benches at the crossings of supply, temperature and passives.
+Every one of the 30 mismatch samples regulates within the 80 us run. Under mismatch the THD is
+nearly all HD2 from the core's own nodes, which the corners without mismatch do not show; its
+cause (threshold mismatch in the COA's square-law mirrors) is in `doc/failures.rst`. The COA's
+gain stays far below the 46 dB that was budgeted for quadrature, and a phase lead in the
+integrator takes out that error instead. The fault F2 (the COA's compensation capacitor left
+out) fails the stability row, as it must. The whole run took 61.7 CPU-minutes (`doc/cpu_time.rst`).
+`signoff/pending` lists every open row with its figures, and `doc/crossings.rst` the block benches
+at the crossings of supply, temperature and passives.
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
 
@@ -105,6 +109,7 @@ xschem and checks the netlist against the description. The levels above are SPIC
 | cmfb | cells/cmfb.cir | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM with a loop fast at 2f (REF is the sensed common mode); a replica loop sets the conveyors' Y reference (YB) |
 | coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 TRIM RST | two input conveyors, an output conveyor pair against YB, compensation at the gain node, a cmfb; TRIM moves the N input for the core servo, RST empties the trim while EN is low |
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
+| quadin | cells/quadin.cir | AP AN P N G1 G2 VSS | R1, the quad at 9/8 of the width (W/L 2.25/4), with C2a at 9/8 of C2b a gain of 9/8 for the all-pass section |
 | servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input; until ENDLY, faster hold pairs null each COA against its own output |
 | core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six 2 pF MIMs, 3 kohm phase lead in series with C4, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
