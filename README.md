@@ -7,7 +7,9 @@ mid-rail with 150 mV peak each, nominally 1 MHz, tuned from 0.8 to 1.25 MHz by V
 The core is a balanced current-operational-amplifier (COA) MOS-C all-pass section cascaded with a
 COA integrator. Every resistor is a quad of four nfet_01v8_lvt in triode, driven differentially
 between COA virtual grounds so that even orders cancel, and every capacitor is a 2 pF MIM a side.
-The loop oscillates at w = G/C. A master loop in `tune` forces a replica quad to
+The all-pass section's input quad R1 and capacitor C2a are 9/8 of the others, a gain that makes
+up for what the COA's finite gain takes, so OUTI and OUTQ come out alike. The loop oscillates at
+w = G/C. A master loop in `tune` forces a replica quad to
 (VTUNE - V0)/Rt, so mobility drops out of the frequency. An amplitude loop reads OUTI and OUTQ
 and sets the lower gate of R4, which holds the oscillation condition. A slow servo in the core
 trims each COA's input offset, which the quads would otherwise multiply by 4 to 9 onto V1 and V2.
@@ -111,7 +113,7 @@ xschem and checks the netlist against the description. The levels above are SPIC
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
 | quadin | cells/quadin.cir | AP AN P N G1 G2 VSS | R1, the quad at 9/8 of the width (W/L 2.25/4), with C2a at 9/8 of C2b a gain of 9/8 for the all-pass section |
 | servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input; until ENDLY, faster hold pairs null each COA against its own output |
-| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six 2 pF MIMs, 3 kohm phase lead in series with C4, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
+| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIMs of 2 pF (C2a 2.25 pF), 3 kohm phase lead in series with C4, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
 | tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 and VPRE replicas, integrator held until VC2 regulates |
 | agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one between VC2 and VC1), preset and hold |
