@@ -123,12 +123,19 @@ COA
 
 - **THD above 1% in 13 of 30 mismatch samples (0.25 to 1.98%, tt).** Nearly all of it is HD2, and
   the core's differential nodes carry it before the buffers (sample 30: 1.70 and 1.97% on V1 and
-  V2). The kit's mismatch is a threshold shift, and a square-law mirror with a threshold error
-  copies a current with a term in its square root, which at the output stage's 90% modulation
-  gives HD2 of the order of the mismatch over the overdrive, different in each half. Hand runs of
-  sample 30: quads of four times the area (same W/L) changed nothing; the COA's mirror devices at
-  four times the area took it to 1.20 and 1.41%. Not mended yet: larger or degenerated mirrors
-  change the COA's poles, and the row ``thd_mismatch`` stays in ``signoff/pending``.
+  V2). Each quad feeds its COA's inputs a common-mode current K v^2 at 2f beside its differential
+  current K (VG1 - VG2) v, so with 75 mV a side and VG1 - VG2 of 0.1 to 0.15 V the common mode is
+  about a quarter to a third of the signal. The COA cancels it at the gain node only as well as
+  the P conveyor's ZN path matches the N conveyor's ZP path, and the kit's threshold mismatch
+  leaves a few percent there. Hand runs of sample 30 (V1, V2 HD2): quads of four times the area
+  (same W/L) changed nothing; the COA's mirror devices at four times the area gave 1.20 and
+  1.41%; every DOCCII device at four times the area 0.85 and 1.12%; the cmfb at four times the
+  area 2.96 and 2.75%. At tt without mismatch, a 10 mV threshold shift on any single DOCCII device
+  moved HD2 by less than 0.1%, and a forced 1 or 2 uA input offset, which the servo trims out,
+  by less than 0.3%; the VG4 ripple at f was 0.03 mV. Not mended: area alone cannot take out a
+  factor of two, and the cure is to keep the quads' common-mode current out of the conveyors or
+  to make it smaller against the signal, which moves the core's swing or its gate drive. The row
+  ``thd_mismatch`` stays in ``signoff/pending``.
 - **46 dB of COA gain left the all-pass loop without margin.** The input conveyor's X resistance
   and the P-node capacitance put a pole near 35 to 40 MHz, and the feedback fraction tends to 1
   at high frequency, so the crossover sits near the COA's unity-gain frequency. Fix: a lower
