@@ -75,8 +75,9 @@ mismatch rows are 30 samples at tt.
 | `agc_amplitude`, `agc_ripple` | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes |
 
 Every one of the 30 mismatch samples regulates within the 80 us run. Under mismatch the THD is
-nearly all HD2 from the core's own nodes, which the corners without mismatch do not show; its
-cause (threshold mismatch in the COA's square-law mirrors) is in `doc/failures.rst`. The COA's
+nearly all HD2 from the core's own nodes, which the corners without mismatch do not show: the
+quads' common-mode current at 2f reaches the COA inputs, and mismatch between the two input
+conveyors turns a few percent of it into signal (`doc/failures.rst`). The COA's
 gain stays far below the 46 dB that was budgeted for quadrature, and a phase lead in the
 integrator takes out that error instead. The fault F2 (the COA's compensation capacitor left
 out) fails the stability row, as it must. The whole run took 61.7 CPU-minutes (`doc/cpu_time.rst`).
