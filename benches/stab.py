@@ -461,13 +461,12 @@ def build(netlist_text, coa_text, netlist, header, folder):
     deck += ["", "* PROBES"]
     for loop in loops:
         deck += loop.sources()
-    deck += ["", ".control", "set num_threads=1"]
-    deck.append("save " + " ".join(vector for loop in loops for vector in loop.vectors()))
+    control = ["set num_threads=1", "save " + " ".join(vector for loop in loops for vector in loop.vectors())]
     for loop in loops:
-        deck += loop.control(folder)
-    deck += [".endc", ".end", ""]
+        control += loop.control(folder)
+    control += [".endc", ".end", ""]
     title = ["Roscoa loop stability"] + header + [f".include {netlist}"]
-    return "\n".join(title + copies + [""] + deck), loops
+    return "\n".join(title + copies + [""] + deck + [""]), "\n".join(control), loops
 
 
 def header_lines():
@@ -547,7 +546,7 @@ def main():
         coa_text = handle.read()
     os.makedirs(folder, exist_ok=True)
 
-    deck, loops = build(netlist_text, coa_text, netlist, header, folder)
+    circuit, control, loops = build(netlist_text, coa_text, netlist, header, folder)
     init = os.path.join(folder, ".spiceinit")
     if not os.path.exists(init):
         with open(init, "w") as handle:
@@ -561,14 +560,12 @@ def main():
     # Every ac run solves the operating point again, and from the junctions' initial values the
     # fixtures need gmin stepping, about 7 s at tt, 38 times. The point is solved once here, and
     # .nodeset lines start each later solution from it (about 0.9 s).
-    circuit, control = deck.split("\n.control\n", 1)
     points = os.path.join(folder, "op.txt")
     if os.path.exists(points):
         os.remove(points)
     run_ngspice(circuit + "\n.control\nset num_threads=1\nop\nset width=1000\n"
                 f"print all > {points}\n.endc\n.end\n", folder, "stab_op")
-    deck = circuit + "\n" + "\n".join(nodesets(points)) + "\n.control\n" + control
-    run_ngspice(deck, folder, "stab")
+    run_ngspice(circuit + "\n" + "\n".join(nodesets(points)) + "\n.control\n" + control, folder, "stab")
 
     figures = []
     for loop in loops:
