@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem-home
 XSCHEMRC    := $(BUILD)/xschemrc
 
-.PHONY: all netlist schematics check-schematics sim crossings test pytest signoff pending clean
+.PHONY: all netlist schematics check-schematics layout layout-png sim crossings test pytest signoff pending clean
 
 all: netlist
 
@@ -43,7 +43,24 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/%.sym $(XSCHEMRC)
 $(BUILD)/netlist/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
-netlist: check-schematics $(BUILD)/netlist/cells.spice
+# the drawn core's schematic for LVS: spice/ over the leaf netlists, without the estimated wire
+# loads, which extraction gives on the drawn core
+CORE_CELLS := doccii cmfb quad quadin servo
+$(BUILD)/netlist/core.spice: spice/core.spice spice/coa.spice $(CORE_CELLS:%=$(BUILD)/netlist/%.spice)
+	cat $(CORE_CELLS:%=$(BUILD)/netlist/%.spice) spice/coa.spice spice/core.spice | grep -v '^Cwire' > $@
+
+netlist: check-schematics $(BUILD)/netlist/cells.spice $(BUILD)/netlist/core.spice
+
+# LAYOUT
+# layout/core.tcl draws the core in Magic with the kit's device generators and writes its GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(BUILD)/layout/core.gds: $(wildcard layout/*.tcl)
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > core.log 2>&1 \
+	  || { tail -20 core.log; exit 1; }
+	test -s $@
+
+layout: $(BUILD)/layout/core.gds
 
 # SIMULATION
 # the osc bench at tt through the sign-off tool's designing command, then the datasheet plot
@@ -77,7 +94,7 @@ crossings: netlist $(CROSSINGS)/crossings.toml
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

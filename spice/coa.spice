@@ -12,7 +12,8 @@ XD2 VDD VSS TRIM N G VDD XR2 YB IB2 doccii
 * alone. At VTUNE = 0.4 V the quads raise the servo loop gain about four times, and 3 pF let
 * the servo and the core fall into a relaxation cycle at ff_cold.
 * RST empties XCT while EN is low, so a power-up starts with no trim.
-XCT TRIM YB sky130_fd_pr__cap_mim_m3_1 W=54 L=54 MF=1 m=1
+* four 27 um units, as drawn (the kit's MIM is at most 30 um a side)
+XCT TRIM YB sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=4 m=4
 XMRT TRIM RST YB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * OUTPUT CONVEYOR

@@ -8,18 +8,20 @@ XCOA1 VDD VSS P1 N1 V1P V1N VCM IBD1 IBD2 IBD3 IBC1 TRIM1 RST coa
 * frequency, so OUTI and OUTQ come out alike (see the quadin cell).
 XR1 V2N V2P P1 N1 VC1 VC2 VSS quadin
 XR3 V1N V1P P1 N1 VC1 VC2 VSS quad
-* 2 pF a side (C2a 2.25 pF), bottom plates on the virtual grounds
-XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=33.41 L=33.41 MF=1 m=1
-XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=33.41 L=33.41 MF=1 m=1
-XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* 2 pF a side (C2a 2.25 pF), bottom plates on the virtual grounds. Each capacitor is a column of
+* one 11.015 um unit, as drawn: 8 units give the 2.01 pF of one 31.5 um square, 9 give C2a, so
+* C2a/C2b is 9/8 in area and edge alike.
+XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=9 m=9
+XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=9 m=9
+XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
+XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
 
 * INTEGRATOR
 XCOA2 VDD VSS P2 N2 V2P V2N VCM IBD4 IBD5 IBD6 IBC2 TRIM2 RST coa
 * VG4 trims G4 around G, which holds the oscillation condition
 XR4 V1P V1N P2 N2 VC1 VG4 VSS quad
-XC4P V2N P2Z sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XC4P V2N P2Z sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
+XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
 * PHASE LEAD
 * The COA's finite gain, 22 to 30 dB near 1 MHz, lets the integrator lag by about 2.5 deg, which
 * is the quadrature error. About 3 kohm in series with each integrating capacitor adds a lead of
@@ -50,14 +52,4 @@ XMS2 V2P HB V2N VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) 
 XCKP KICK P1 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
 XCKN VSS N1 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
 
-* WIRE LOADS
-* MIM bottom plates to substrate, about 5% of 2 pF, on the virtual grounds
-Cwire_P1 P1 VSS 200f
-Cwire_N1 N1 VSS 200f
-Cwire_P2 P2 VSS 100f
-Cwire_N2 N2 VSS 100f
-Cwire_V1P V1P VSS 20f
-Cwire_V1N V1N VSS 20f
-Cwire_V2P V2P VSS 20f
-Cwire_V2N V2N VSS 20f
 .ends core

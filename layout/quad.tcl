@@ -1,0 +1,17 @@
+# quad and quadin: the MOS resistor quads (cells/quad.cir, cells/quadin.cir), drawn by
+# layout/draw.tcl. Each is a 2 x 2 common centroid: the G1 pair (M1, M2) on one diagonal and the
+# cross-coupled G2 pair (M3, M4) on the other, so a linear gradient moves G1 and G2 alike and
+# cancels in P - N. A dummy of the same size closes each end of both rows; its gate, source and
+# drain sit on VSS. The guard rings of the six devices of a row abut and ring the quad.
+proc quad_cell {cell w} {
+    load $cell -silent
+    set rows [list \
+        [list [list m XDUM1 n $w 4 1 VSS VSS VSS VSS] [list m XM4 n $w 4 1 AN G2 P VSS] \
+              [list m XM2 n $w 4 1 AN G1 N VSS] [list m XDUM2 n $w 4 1 VSS VSS VSS VSS]] \
+        [list [list m XDUM3 n $w 4 1 VSS VSS VSS VSS] [list m XM1 n $w 4 1 AP G1 P VSS] \
+              [list m XM3 n $w 4 1 AP G2 N VSS] [list m XDUM4 n $w 4 1 VSS VSS VSS VSS]]]
+    return [block $rows {AP AN P N G1 G2 VSS}]
+}
+# W/L 2/4 for R3 and R4; R1 at 9/8 of that width (see the quadin cell)
+set size_quad [quad_cell quad 2]
+set size_quadin [quad_cell quadin 2.25]
