@@ -60,7 +60,13 @@ $(BUILD)/layout/core.gds: $(wildcard layout/*.tcl)
 	  || { tail -20 core.log; exit 1; }
 	test -s $@
 
-layout: $(BUILD)/layout/core.gds
+# the flat extracted core, each device's fingers merged, which the benches simulate
+$(BUILD)/layout/core_ext.spice: $(BUILD)/layout/core.gds layout/extract.tcl
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	grep -q '^X' $@
+
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core_ext.spice
 
 # SIMULATION
 # the osc bench at tt through the sign-off tool's designing command, then the datasheet plot

@@ -84,13 +84,29 @@ set placed {
     XSV servo b {VDD VDD VSS VSS V1P V1P V1N V1N V2P V2P V2N V2N TRIM1 TRIM1 TRIM2 TRIM2 ENDLY KICK
         IB IBS}
 }
-# the channel's tracks, bottom-up: the core's ports in their order, then its inner nets
+# the channel's tracks, bottom-up, 2 um apart. Each signal of the oscillator (the outputs V1 and
+# V2, the virtual grounds P1 N1 P2 N2 and the lead nodes) lies between a VSS and a VDD track, and
+# its twin lies between the same two, so both halves see the same neighbours; the supplies take a
+# track at each such place.
 set ports {VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1 IBD2 IBD3 IBD4 IBD5 IBD6
     IBC1 IBC2 IBS}
-set inner {P1 N1 P2 N2 P2Z N2Z TRIM1 TRIM2 HB C1_YB C1_G C1_X3 C1_X3R C1_REF C1_GZ
-    C2_YB C2_G C2_X3 C2_X3R C2_REF C2_GZ}
-set nets [concat $ports $inner]
-set chan_h [expr {[llength $nets] * $TRACK_P + 1.6}]
+set nets {VSS V1P VDD V1N VSS V2P VDD V2N VSS P1 VDD N1 VSS P2 VDD N2 VSS P2Z VDD N2Z VSS
+    TRIM1 VDD TRIM2 VSS C1_G VDD C2_G VSS VCM VC1 VC2 VG4 IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1
+    IBC2 IBS C1_YB RST C2_YB KICK HB C1_X3 C1_X3R C1_REF C1_GZ C2_X3 C2_X3R C2_REF C2_GZ}
+# the twins whose tracks run the same length
+set twins {{V1P V1N} {V2P V2N} {P1 N1} {P2 N2} {P2Z N2Z} {TRIM1 TRIM2} {C1_G C2_G}}
+set CHAN_P 2.0
+set chan_h [expr {[llength $nets] * $CHAN_P + 1.6}]
+# the y of every track of a net
+proc track_ys {net} {
+    set ys {}
+    set i 0
+    foreach n $::nets {
+        if {$n eq $net} { lappend ys [expr {1.0 + $i * $::CHAN_P}] }
+        incr i
+    }
+    return $ys
+}
 
 load core -silent
 set xa 0.0; set xb 0.0
@@ -128,11 +144,14 @@ foreach {inst cell band map} $placed {
         if {[lsearch $nets $net] < 0} { error "$inst: net $net has no track" }
         set cx [expr {$x + $px($pin) - $ox}]
         lappend cols($net) $cx
-        set ty [expr {1.0 + [lsearch $nets $net] * $TRACK_P}]
+        set tys [track_ys $net]
         if {$band eq "a"} {
+            # down to the net's lowest track, dropping onto each of its tracks
+            set ty [lindex $tys 0]
             r m4 [expr {$cx - 0.2}] [expr {$ty - 0.2}] [expr {$cx + 0.2}] [expr {$edge + 0.5}]
-            v34 $cx $ty
+            foreach t $tys { v34 $cx $t }
         } else {
+            set ty [lindex $tys end]
             # the lower band's columns cross the channel in metal2, so they never meet the upper
             # band's metal4 columns
             set yv [expr {$edge + 1.0}]
@@ -140,19 +159,29 @@ foreach {inst cell band map} $placed {
             v34 $cx $yv
             v23 $cx $yv
             r m2 [expr {$cx - 0.1}] $yv [expr {$cx + 0.1}] $ty
-            v23 $cx $ty
+            foreach t $tys { v23 $cx $t }
         }
     }
     array unset px
 }
 # tracks from the first to the last column of each net; the ports' tracks reach the left edge,
 # where they are labelled
-foreach net $nets {
-    set ty [expr {1.0 + [lsearch $nets $net] * $TRACK_P}]
+foreach net [lsort -unique $nets] {
     set xs [lsort -real $cols($net)]
     set xl [expr {[lindex $xs 0] - 0.3}]
+    set xr [expr {[lindex $xs end] + 0.3}]
+    foreach pair $twins {
+        if {$net in $pair} {
+            set both [lsort -real [concat $cols([lindex $pair 0]) $cols([lindex $pair 1])]]
+            set xl [expr {[lindex $both 0] - 0.3}]
+            set xr [expr {[lindex $both end] + 0.3}]
+        }
+    }
     if {$net in $ports} { set xl -4.0 }
-    r m3 $xl [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.2}]
+    foreach ty [track_ys $net] {
+        r m3 $xl [expr {$ty - 0.2}] $xr [expr {$ty + 0.2}]
+    }
+    set ty [lindex [track_ys $net] 0]
     box [g $xl]um [g [expr {$ty - 0.2}]]um [g [expr {$xl + 0.4}]]um [g [expr {$ty + 0.2}]]um
     label $net FreeSans 0.2 0 0 0 c metal3
     if {$net in $ports} { port make }

@@ -232,43 +232,52 @@ proc block {rows pins} {
             lassign $c cx cy n
             r m2 [expr {$cx - $COL_W/2}] $cy [expr {$cx + $COL_W/2}] $upper($n)
             v23 $cx $upper($n)
+            lappend reach($upper($n)) $cx
         }
         # capacitor plates stay in metal4 up to their tracks
         foreach c $mcols {
             lassign $c cx cy n
             r m4 [expr {$cx - 0.26}] [expr {$cy - 1.0}] [expr {$cx + 0.26}] $upper($n)
             v34 $cx $upper($n)
+            lappend reach($upper($n)) $cx
         }
         foreach c $dcols {
             lassign $c cx cy n
             r m2 [expr {$cx - $COL_W/2}] $lower($n) [expr {$cx + $COL_W/2}] $cy
             v23 $cx $lower($n)
+            lappend reach($lower($n)) $cx
         }
         set y [expr {$ubase + [llength $unets] * $TRACK_P + 0.4}]
         array unset upper; array unset lower
     }
-    # pin columns in metal4 at the right, one a net, joined to every track of that net
+    # pin columns in metal4 at the right, one a net, from the block's lower edge (where the core's
+    # channel meets it) to the net's highest track
     set xc [expr {$xmax + 1.0}]
     set i 0
     foreach n $pins {
         set px [expr {$xc + $i * $PIN_P}]
-        r m4 [expr {$px - $PIN_W/2}] 0 [expr {$px + $PIN_W/2}] $y
+        set top 1.0
         if {[info exists tracks($n)]} {
-            foreach ty $tracks($n) { v34 $px $ty }
+            foreach ty $tracks($n) {
+                v34 $px $ty
+                if {$ty > $top} { set top $ty }
+            }
         }
+        r m4 [expr {$px - $PIN_W/2}] 0 [expr {$px + $PIN_W/2}] [expr {$top + 0.25}]
         set pinx($n) $px
         incr i
     }
-    # tracks run from the left edge to their own pin column
+    # each track runs from its leftmost column to its net's pin column
     foreach n [array names tracks] {
         if {![info exists pinx($n)]} { error "net $n has no pin column" }
         foreach ty $tracks($n) {
-            r m3 -0.2 [expr {$ty - $TRACK_W/2}] [expr {$pinx($n) + 0.22}] [expr {$ty + $TRACK_W/2}]
+            set xl [expr {[tcl::mathfunc::min {*}$reach($ty)] - 0.3}]
+            r m3 $xl [expr {$ty - $TRACK_W/2}] [expr {$pinx($n) + 0.25}] [expr {$ty + $TRACK_W/2}]
         }
     }
-    # pin labels at the top of each column
+    # pin labels at the lower end of each column
     foreach n $pins {
-        box [g [expr {$pinx($n) - 0.2}]]um [g [expr {$y - 0.4}]]um [g [expr {$pinx($n) + 0.2}]]um [g $y]um
+        box [g [expr {$pinx($n) - 0.2}]]um 0um [g [expr {$pinx($n) + 0.2}]]um 0.4um
         label $n FreeSans 0.2 0 0 0 c metal4
     }
     return [list [expr {$xc + [llength $pins] * $PIN_P}] $y [array get pinx]]
