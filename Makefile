@@ -68,6 +68,11 @@ $(BUILD)/layout/core_ext.spice: $(BUILD)/layout/core.gds layout/extract.tcl
 
 layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core_ext.spice
 
+# the picture of the drawn core in doc/, through KLayout's Python module and the kit's colours
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout-png: $(BUILD)/layout/core.gds
+	$(PYTHON_KLAYOUT) tools/plot_layout.py $< doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # SIMULATION
 # the osc bench at tt through the sign-off tool's designing command, then the datasheet plot
 sim: netlist
