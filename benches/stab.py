@@ -312,9 +312,9 @@ def build(netlist_text, coa_text, netlist, header, folder):
     opened = {"cmfb": ("cmfb_open", cells["cmfb"]["ports"], [net for net, _ in cmfb_breaks], cmfb_added)}
     coa_open, coa_added, coa_records = open_level(levels["coa"], "coa_open", opened)
 
-    # the core's capacitors in 11.015 um units as drawn: 8 for 2 pF, 9 for C2a
-    mim = "sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8"
-    mim_in = "sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=9 m=9"
+    # the core's capacitors in 10 um units as drawn: 8 for C2b and C4, 9 for C2a
+    mim = "sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8"
+    mim_in = "sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=9 m=9"
     kick = "sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1"
     lead = "0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=7.5 mult=1 m=1"  # in series with C4, as in the core
     supply = {"VDD": "vdd", "VSS": "0"}

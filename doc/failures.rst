@@ -359,3 +359,56 @@ outbuf
   (0.58 to 1.43%). Fix: RS 56 um.
 - **Servo rectified the swing** into about 3 mV of offset. Fix: an RC filter ahead of the servo
   pair and a follower with a higher Vgs.
+
+Core layout and extraction
+--------------------------
+
+Figures in this section come from the extracted core (layout/core.tcl, layout/extract.tcl) in
+``signoff sim signoff/roscoa.toml osc --corner tt``, unless another run is named.
+
+- **Metal3 pads under the least area (DRC, 58 KLayout and 174 Magic errors).** The via stacks
+  that take the lower band's pin columns from metal4 down to metal2 left a lone 0.44 um metal3
+  pad, 0.19 um2 against 0.24. Fix: 0.5 um pads in every metal3-to-metal4 via.
+- **A pin column on a capacitor missed its plate (DRC, metal4 spacing).** The column started at
+  the unit's bounding box, 0.3 um above the plate's metal4. Fix: both plate columns start 1 um
+  inside the unit's top edge.
+- **Unused bottom gate contacts under the least metal1 area (DRC)** on devices shorter than
+  0.44 um. Fix: each gets 0.4 x 0.23 um of metal1.
+- **Simulation four times slower on the extracted core.** Signoff's extraction gives one line a
+  finger: 1548 devices and 3782 capacitors, and the osc bench at tt took 410 s against about 117 s
+  on the schematic. Fix: the project's own extraction (layout/extract.tcl) merges the fingers of
+  each device into one line and drops coupling under 0.5 fF (98.5% of the capacitance kept); 515
+  devices and about 1570 capacitors, 120 s. The merged lines carry mult = M as well as m = M,
+  because the kit scales a transistor's mismatch by 1/sqrt(l w mult).
+- **HD2 of 1.42% at tt (schematic 0.3%).** Every track of a block ran the block's full width, and
+  in the core's channel each signal had its own neighbours: P1 ran about 300 um further than N1
+  (to XD1), and V1P lay beside VSS, V1N beside VDD and VCM. The two halves of the core then saw
+  different capacitance (V1P 231 fF to VSS, V1N 148 fF), and even orders no longer cancelled.
+  Fix: tracks only as long as their columns, and each twin (V1, V2, P1/N1, P2/N2, P2Z/N2Z, TRIM,
+  G) of the same length between one VSS and one VDD track. HD2 0.44%, THD 0.46%.
+- **Quadrature error of 2.88 deg at tt (schematic 0.21 deg at its worst corner).** The wiring adds
+  about 0.6 pF at each virtual ground and 0.7 pF at each output, and the integrator lags as with a
+  lower COA gain. Fix: the phase-lead resistor in series with C4 from 3 to about 7.3 kohm (L = 7.5
+  um), 0.35 deg.
+- **Tuning short at the top at ss_cold (1.156 MHz at VTUNE = 1.6 V, at least 1.25).** The drawn
+  core's wiring adds about 5% across each integrating capacitor (its plate columns) and about
+  0.6 pF at each virtual ground, where the finite COA gain turns it into lost frequency; the
+  whole-run osc bench gave 14% less frequency than the schematic. Fix: the capacitor units from
+  11.015 to 10.5 um (1.214 MHz) and then to 10 um, 1.67 pF a side (1.274 MHz at ss_cold); the
+  lead resistor stays at 7.5 um, which leaves 1.7 deg of quadrature at tt and -2.6 deg at the band
+  ends at ss_hot (bands bench), inside 3 deg both.
+- **Limit cycle in the hold at VTUNE = 0.4 V (tt, ss_cold, ss_hot), no regulated oscillation at
+  the bottom of the tuning range.** During the hold the extracted core swung about 0.2 V on V1
+  and V2 near 0.2 MHz, the COA outputs at their current limit into the 5 kohm hold, and at the
+  release it left the quads' triode window (V1 at -0.37 V) and took some 50 us of slow relaxation
+  to come back. The schematic rang there too, decaying. The hold loop is the servo's integrator
+  (the trim capacitor) around the COA's own integrator, two poles near the origin, and the hold
+  pairs steer fully, so any added lag turns the ring into a cycle. Ruled out by hand runs of the
+  osc deck on the extracted netlist (30 to 40 us each): a hold switch of 2.4 and 4.8 times the
+  width (the cycle shrinks with the hold resistance but stays), a hold tail at a quarter and at
+  twice its current, a 3 times longer hold switch, the phase-lead resistor at 3 and 5 kohm.
+  Removing the extracted capacitance on the servo's nets alone, or on the trim nets alone, each
+  left the cycle, and the nets of the core alone did not cause it. Fix: about 100 kohm in series
+  with each trim capacitor, a proportional path with its zero near 270 kHz: the hold settles in
+  about 6 us and the release starts a regulated oscillation (50 kohm still rang; 200 kohm settled
+  but kicked the release by 0.35 V).

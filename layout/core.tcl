@@ -27,25 +27,26 @@ source [file join $LAYOUT servo.tcl]
 set pins(servo) [lindex $size 2]
 
 # The COA's own parts beside its three conveyors and its cmfb (spice/coa.spice): the trim
-# capacitor (6 pF as four 27 um units in one column), its reset switch, the output conveyor's
-# degeneration resistor and the gain node's compensation.
+# capacitor (6 pF as four 27 um units in one column) with its series resistor (four segments),
+# its reset switch, the output conveyor's degeneration resistor and the gain node's compensation.
 load coa_parts -silent
 set size [block {
     {
         {m XMRT n18 0.42 0.15 1 TRIM RST YB VSS}
         {r XRD 12 1 X3 X3R} {r XRZ 5 1 G GZ}
         {c XCC 23 23 1 GZ VSS}
-        {c XCT 27 27 4 TRIM YB}
+        {r XRT 108 4 TRIM TRIMC}
+        {c XCT 27 27 4 TRIMC YB}
     }
-} {VSS TRIM YB RST X3 X3R G GZ}]
+} {VSS TRIM YB RST X3 X3R G GZ TRIMC}]
 set pins(coa_parts) [lindex $size 2]
 
 # The core's own parts: the balanced hold and its inverter, the phase-lead resistors, the kick
 # capacitor and its twin, and the six integrating capacitors. Each of those is one column of
-# 11.015 um units (2 pF in 8, C2a in 9, so C2a/C2b is 9/8 in area and in edge alike); each P
+# 10 um units (1.67 pF in 8, C2a in 9, so C2a/C2b is 9/8 in area and in edge alike); each P
 # column stands beside its N twin, and a dummy column of 9 units closes each end of the array.
 load core_parts -silent
-set u 11.015
+set u 10.0
 set size [block [list \
     {
         {m XMHP p18 0.42 0.15 1 HB KICK VDD VDD} {m XMHN n18 0.42 0.15 1 HB KICK VSS VSS}

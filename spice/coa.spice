@@ -13,7 +13,14 @@ XD2 VDD VSS TRIM N G VDD XR2 YB IB2 doccii
 * the servo and the core fall into a relaxation cycle at ff_cold.
 * RST empties XCT while EN is low, so a power-up starts with no trim.
 * four 27 um units, as drawn (the kit's MIM is at most 30 um a side)
-XCT TRIM YB sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=4 m=4
+XCT TRIMC YB sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=4 m=4
+* About 100 kohm in series with XCT gives the servo's hold loop a proportional part. That loop
+* is the servo's integrator around the COA's own integrator; on the drawn core its wiring lagged
+* it into a limit cycle of 0.2 V on V1 and V2 at VTUNE = 0.4 V (tt), which left the core out of
+* the triode window at the release. With the zero near 270 kHz the hold settles within 6 us
+* (hand runs of the osc deck on the extracted core, 50 and 200 kohm bracketing it). In the running
+* servo the zero lies far above its 8 kHz crossover.
+XRT TRIM TRIMC VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=108 mult=1 m=1
 XMRT TRIM RST YB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * OUTPUT CONVEYOR

@@ -8,20 +8,22 @@ XCOA1 VDD VSS P1 N1 V1P V1N VCM IBD1 IBD2 IBD3 IBC1 TRIM1 RST coa
 * frequency, so OUTI and OUTQ come out alike (see the quadin cell).
 XR1 V2N V2P P1 N1 VC1 VC2 VSS quadin
 XR3 V1N V1P P1 N1 VC1 VC2 VSS quad
-* 2 pF a side (C2a 2.25 pF), bottom plates on the virtual grounds. Each capacitor is a column of
-* one 11.015 um unit, as drawn: 8 units give the 2.01 pF of one 31.5 um square, 9 give C2a, so
-* C2a/C2b is 9/8 in area and edge alike.
-XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=9 m=9
-XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=9 m=9
-XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
-XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
+* About 2 pF a side, bottom plates on the virtual grounds. Each capacitor is a column of one
+* 10 um unit, as drawn: 8 units give 1.67 pF, 9 give C2a, so C2a/C2b is 9/8 in area and edge
+* alike. The drawn core's wiring adds about 5% across each capacitor and lags the loop as a lower
+* COA gain would: with 2.01 pF (11.015 um units) the extracted core gave 1.156 MHz at
+* VTUNE = 1.6 V at ss_cold, with 1.83 pF (10.5 um) 1.214 MHz, against at least 1.25 MHz.
+XC2AP V2P P1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=9 m=9
+XC2AN V2N N1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=9 m=9
+XC2BP V1N P1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8
+XC2BN V1P N1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8
 
 * INTEGRATOR
 XCOA2 VDD VSS P2 N2 V2P V2N VCM IBD4 IBD5 IBD6 IBC2 TRIM2 RST coa
 * VG4 trims G4 around G, which holds the oscillation condition
 XR4 V1P V1N P2 N2 VC1 VG4 VSS quad
-XC4P V2N P2Z sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
-XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=11.015 L=11.015 MF=8 m=8
+XC4P V2N P2Z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8
+XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8
 * PHASE LEAD
 * The COA's finite gain, 22 to 30 dB near 1 MHz, lets the integrator lag by about 2.5 deg, which
 * is the quadrature error. A resistor in series with each integrating capacitor adds a lead of
