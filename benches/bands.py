@@ -11,8 +11,10 @@ import sine  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from stab import BenchError, header_lines, run_ngspice  # noqa: E402
 
-CELLS = ["doccii", "cmfb", "quad", "quadin", "vcm", "tune", "agc", "outbuf", "bias", "servo"]
-LEVELS = ["spice/coa.spice", "spice/core.spice", "spice/roscoa.spice"]
+CELLS = ["core", "quad", "vcm", "tune", "agc", "outbuf", "bias"]
+# The core comes from the netlist signoff hands over (extracted, as drawn); only the top level is
+# the bench's own.
+LEVELS = ["spice/roscoa.spice"]
 TARGETS = {"lo": 0.8, "hi": 1.25}  # MHz
 TOLERANCE = 0.02  # largest miss of a band end's frequency, as a share of its target
 SEARCH = (0.6, 1.4)

@@ -260,3 +260,112 @@ agc that acts only while INT is above VPRE. The review ran nothing. The findings
      - medium
      - ``coa_gain`` stays in ``signoff/pending`` with the gain achieved and the reason.
      - ``coa_gain`` row (pending)
+
+Review of the changes for the drawn core
+----------------------------------------
+
+The drawn core was reviewed once more from the specification and the plan alone, against four
+changes that its extracted runs needed: 10 um capacitor units (1.67 pF a side), the phase-lead
+resistor raised from about 3 kohm (first to 7.3, then to 10.5 kohm), about 100 kohm in series
+with each trim capacitor, and the benches simulating the project's merged extraction. The
+findings and what the design does about them follow. Figures are from the extracted core in the
+whole sign-off run named in the README unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The top of the band has under 2% of margin at ss_cold, and the plan names ss_hot as the
+       top-of-band corner.
+     - medium
+     - Judged at all five corners on the extracted core, not at ss_cold alone.
+     - ``tuning_high``, ``band_frequency_high`` rows
+   * - 31
+     - Smaller capacitors raise f(0.4 V) too, towards the 0.8 MHz row at ff_cold, and the
+       VTUNE = 1.0 V rows at ff_cold move above the 1.25 MHz at which the COA was budgeted.
+     - medium
+     - f(0.4 V) is judged at every corner, and the coa bench judges its gain and excess phase at
+       1.4 MHz, the highest frequency a row at 1.0 V reaches.
+     - ``tuning_low``, ``function``, ``coa_gain`` (pending), ``coa_phase`` rows
+   * - 32
+     - C2a/C2b = 9/8 departs from the plan's equal capacitors and splits the outputs by about 6%
+       unless the COA's loss takes it back.
+     - low
+     - Kept from the earlier change (findings 24 to 26) and drawn as 9 units against 8; both
+       outputs' amplitudes are judged.
+     - ``amplitude``, ``amplitude_ends``, ``band_amplitude``, ``mc_amplitude`` rows
+   * - 33
+     - The lead follows the poly and MIM spread and temperature, not the COA gain, so it cannot
+       track the lag over the corners and the band.
+     - medium
+     - The lead was sized from the spread of the error over the band (1.0 deg at 0.8 MHz to
+       3.0 deg at 1.31 MHz with 7.3 kohm) to split it about zero; the error is judged at 1.0 V
+       and at both band ends at every corner.
+     - ``quadrature``, ``band_quadrature`` rows
+   * - 34
+     - A lead sized on the extraction would over-correct the schematic's mismatch run.
+     - low
+     - Does not arise: the mismatch run instantiates the core, so it simulates the extracted
+       netlist, as every bench that instantiates the core does. Only the stab bench rebuilds the
+       core from its schematic pieces, to cut its loops.
+     - ``quadrature_mismatch`` row
+   * - 35
+     - The hold loop's margin with the trim resistor's zero near 270 kHz may still be short, and
+       the fix was shown at one VTUNE.
+     - medium
+     - The stab bench linearises about one operating point and does not see the slewing hold
+       loop (finding 27). Starts, toggles and dips are judged on their waveforms at every corner,
+       and the band ends settle from their own starts. Hand runs at VTUNE = 0.4 and 1.0 V showed
+       the hold settling within about 6 us.
+     - ``core_window``, ``startup_oscillation``, ``restart_toggle``, ``restart_dip``,
+       ``tuning_low``, ``amplitude_ends`` rows
+   * - 36
+     - The servo's current now reaches the COA input through 100 kohm, so a step at the release
+       and ripple at 1f and 2f grow.
+     - medium
+     - The running servo's input is filtered by its prefilter (pole near 160 kHz); THD and
+       offsets are judged at every corner and under mismatch.
+     - ``thd``, ``thd_mismatch`` (pending), ``offset_i``, ``offset_q`` rows
+   * - 37
+     - The trimmed Y input now sits behind 100 kohm, so couplings into it can close loops and the
+       two input conveyors see unequal Y impedance.
+     - medium
+     - Couplings to the trim nets are kept in the extraction (they are larger than 0.5 fF). THD
+       under mismatch, which this imbalance would raise, is open.
+     - ``thd``, ``thd_mismatch`` (pending), ``stability`` rows
+   * - 38
+     - m on the kit's subcircuit, and mult as well, could drop or double a device.
+     - high
+     - A hand run compared one line with m = mult = 4 against four separate fingers: the same
+       drain current to six digits. The kit uses mult only in its mismatch terms,
+       1/sqrt(l w mult). The spread over seeds was not compared in a bench of its own.
+     - whole-IP ``supply`` row (708 uA on both netlists)
+   * - 39
+     - Dropping couplings under 0.5 fF may remove a large share of the capacitance on the nodes
+       that matter.
+     - medium
+     - 98.5% of signoff's own extraction is kept in total, and the virtual grounds and outputs
+       kept within 1 to 2% of it (P1 584 against 589 fF, V1P 698 against 710 fF). The full
+       per-finger extraction was run once through the osc bench at tt before the capacitors were
+       resized, not at ss_cold or ss_hot.
+     - ``pex`` check in ``signoff run signoff/core.toml``
+   * - 40
+     - Which netlist signoff judges, and whether the merge is checked against the layout.
+     - medium
+     - The core carries ``extracted`` in both configurations. signoff's pex check holds that
+       netlist to the schematic and to at least half of Magic's own capacitance; its lvs check
+       holds the layout to the schematic.
+     - ``lvs`` and ``pex`` checks
+   * - 41
+     - The plan still shows 2 pF, equal capacitors and no lead, hold or trim resistor, and the
+       model must carry them.
+     - low
+     - The plan is the specification owner's. The model, when it is built, takes its parameters
+       from the present circuit.
+     - ``model_agreement`` (pending)

@@ -29,10 +29,12 @@ XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8
 * is the quadrature error. A resistor in series with each integrating capacitor adds a lead of
 * omega Rz C, which grows with frequency as that lag does (schematic, tt, VTUNE = 1.0 V: 2.46 deg
 * without, -0.18 deg with 3 kohm, in a 60 us hand run of the osc deck). The drawn core's wiring
-* at the virtual grounds and outputs adds about 2.7 deg more (2.88 deg in the osc bench at tt on
-* the extracted core), so Rz is about 7.3 kohm (L = 7.5 um).
-XRZ4P P2 P2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=7.5 mult=1 m=1
-XRZ4N N2 N2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=7.5 mult=1 m=1
+* at the virtual grounds and outputs adds more lag, which grows faster than the frequency: with
+* 7.3 kohm and 1.67 pF the extracted core gave 1.0 deg at 0.8 MHz and 3.0 deg at 1.31 MHz
+* (whole sign-off run and bands bench), so Rz is about 10.5 kohm (L = 11 um), which splits that
+* spread about zero.
+XRZ4P P2 P2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=11 mult=1 m=1
+XRZ4N N2 N2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=11 mult=1 m=1
 
 * OFFSET SERVO
 * The quads multiply each COA's input offset by (g1 + g2)/(g1 - g2), about 4.5, and V2 takes
