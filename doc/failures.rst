@@ -412,3 +412,14 @@ Figures in this section come from the extracted core (layout/core.tcl, layout/ex
   with each trim capacitor, a proportional path with its zero near 270 kHz: the hold settles in
   about 6 us and the release starts a regulated oscillation (50 kohm still rang; 200 kohm settled
   but kicked the release by 0.35 V).
+- **Core node 210 mV from VCM at tt in the start bench (at most 175).** Just after VCM settled,
+  V2P reached 0.72 V while COA2's Y replica was still rising, the hold's 5 kohm letting the COA's
+  start-up current through as voltage. Removing the extracted capacitance of any one group of
+  nets (servo, trims, core signals, either COA) did not bring it under 175 mV in hand runs, and
+  neither did removing the trims' capacitance to the supplies. Fix: the hold switches at twice
+  the width, about 3 kohm; 162 mV at tt in a hand run, and the hold at VTUNE = 0.4 V still settles
+  within 6 us.
+- **The bands bench ran the schematic core.** It includes the top level in its own decks and had
+  included spice/core.spice and spice/coa.spice too, so it never saw the drawn core, and showed
+  band-end quadrature of -2.6 deg where the extracted core gave +2.7 deg. Fix: the bench takes
+  the core from the netlist that signoff hands over, with ``core`` in its cell list.

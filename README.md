@@ -6,17 +6,19 @@ mid-rail with 150 mV peak each, nominally 1 MHz, tuned from 0.8 to 1.25 MHz by V
 
 The core is a balanced current-operational-amplifier (COA) MOS-C all-pass section cascaded with a
 COA integrator. Every resistor is a quad of four nfet_01v8_lvt in triode, driven differentially
-between COA virtual grounds so that even orders cancel, and every capacitor is a 2 pF MIM a side.
+between COA virtual grounds so that even orders cancel, and every capacitor is a MIM of about 2 pF
+a side (1.67 pF drawn, with the wiring of the drawn core adding the rest).
 The all-pass section's input quad R1 and capacitor C2a are 9/8 of the others, a gain that makes
 up for what the COA's finite gain takes, so OUTI and OUTQ come out alike. The loop oscillates at
 w = G/C. A master loop in `tune` forces a replica quad to
 (VTUNE - V0)/Rt, so mobility drops out of the frequency. An amplitude loop reads OUTI and OUTQ
 and sets the lower gate of R4, which holds the oscillation condition. A slow servo in the core
 trims each COA's input offset, which the quads would otherwise multiply by 4 to 9 onto V1 and V2.
-Until the delayed enable about 5 kohm across each core pair holds the core balanced, and a faster
-pair of the servo nulls each COA against its own output, so the release starts from one DC state.
-About 3 kohm in series with each integrating capacitor gives the phase lead that the COA's finite
-gain takes away. A supply monitor restarts the delayed enable after a dip of the supply.
+Until the delayed enable about 3 kohm across each core pair holds the core balanced, and a faster
+pair of the servo nulls each COA against its own output, so the release starts from one DC state;
+about 100 kohm in series with each trim capacitor keeps that hold loop from cycling. About
+10.5 kohm in series with each integrating capacitor gives the phase lead that the COA's finite
+gain and the drawn core's wiring take away. A supply monitor restarts the delayed enable after a dip of the supply.
 
 ```
  VTUNE --> tune (replica quad, Rt) --VC1, VC2, VPRE--+
@@ -86,6 +88,40 @@ at the crossings of supply, temperature and passives.
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
 
+## Layout
+
+The oscillator core (spice/core.spice: both COAs with their cmfb cells, the quads R1, R3 and R4,
+the six integrating capacitors, the kick capacitors, the offset servo, the balanced hold and the
+phase-lead resistors) is drawn by `layout/core.tcl` in Magic from the kit's device generators,
+and `make layout` writes build/layout/core.gds (never committed). `signoff run
+signoff/core.toml` finds it clean in DRC (KLayout's deck and Magic's full rules), matched in LVS,
+and extracted with capacitance only; its one row, the core's supply current at its operating
+point, is met on the extracted netlist at tt, ss_cold and ff_hot, and the fault F3 (two gates of
+the common-centroid quads crossed in the layout script) fails LVS. Area (`core.area_um2`):
+682,190 um2, about 1690 x 404 um (fresh-clone CI run of the commit that added this section).
+
+Floorplan: one horizontal channel of metal3 tracks, one or more a net of the core, with the
+all-pass COA (three DOCCIIs, its cmfb and its passives), R1, R3 and the capacitor array above it,
+and the integrating COA, R4 and the servo below it, drawn upside down, so COA1 and COA2 are mirror
+images about the channel's axis. One DOCCII cell is drawn once and placed six times; its input
+followers and Z mirrors are interdigitated finger by finger. Each quad is a 2 x 2 common centroid
+(the G1 pair on one diagonal, the cross-coupled G2 pair on the other) with a dummy at each end of
+both rows, and the three quads stand in the same orientation. Each capacitor is a column of one
+11.015 um unit (8 for 2 pF, 9 for C2a) with its bottom plate on the COA input; a dummy column of
+9 units closes each end of the array, but no dummy row runs above or below it. In every block a
+device finger or resistor segment is one generator instance with its own guard ring, its drains
+and gates reach metal3 tracks above its row and its sources and body the tracks below, by
+straight metal2 columns, and metal4 columns at the block's side are its pins. The twins of the
+core (V1, V2, P1/N1, P2/N2, the lead nodes, the trims) run the same length between one VSS and
+one VDD track, so both halves see the same wiring.
+
+The benches simulate `layout/extract.tcl`'s netlist: Magic's extraction of the flattened core
+with each device's fingers merged into one line (`m` and `mult` both set to the finger count, so
+the kit's mismatch keeps the spread of the whole device) and coupling under 0.5 fF dropped; it
+holds 98.5% of the capacitance of signoff's own extraction and runs about four times faster.
+
+![The drawn core](doc/core_layout.png)
+
 ## Pins
 
 | pin | direction | function |
@@ -114,7 +150,7 @@ xschem and checks the netlist against the description. The levels above are SPIC
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
 | quadin | cells/quadin.cir | AP AN P N G1 G2 VSS | R1, the quad at 9/8 of the width (W/L 2.25/4), with C2a at 9/8 of C2b a gain of 9/8 for the all-pass section |
 | servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input; until ENDLY, faster hold pairs null each COA against its own output |
-| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIMs of 2 pF (C2a 2.25 pF), 3 kohm phase lead in series with C4, offset servo, resistive hold of both pairs until the delayed enable, start-up kick |
+| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIM columns of 10 um units (8, C2a 9), 10.5 kohm phase lead in series with C4, offset servo, 3 kohm hold of both pairs until the delayed enable, start-up kick; drawn in layout/core.tcl |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
 | tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 and VPRE replicas, integrator held until VC2 regulates |
 | agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one between VC2 and VC1), preset and hold |
@@ -126,11 +162,13 @@ xschem and checks the netlist against the description. The levels above are SPIC
 
 ```
 make sim     # osc bench at tt, writes doc/osc_tt.png
+make layout  # the core's GDS and extracted netlist under build/layout
+make layout-png  # doc/core_layout.png from the built layout (KLayout's Python module)
 make test    # netlists from the schematics, pytest, signoff run, pending list
 make crossings  # block benches at the supply, temperature and passive crossings (not in CI)
 ```
 
-`make test` needs ngspice, xschem, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
+`make test` needs ngspice, xschem, Magic, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
 sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are
 not met yet are listed with their reasons in `signoff/pending`, which `make test` prints.
 
