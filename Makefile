@@ -78,7 +78,7 @@ layout-png: $(BUILD)/layout/core.gds
 sim: netlist
 	signoff sim signoff/roscoa.toml osc --corner tt || true
 	$(PYTHON) tools/plot_osc.py $(BUILD)/signoff/roscoa.sim.osc/spec/osc/tt/mid.txt doc/osc_tt.png \
-	  "osc bench, tt, VTUNE = 1.0 V, schematic (make sim)"
+	  "osc bench, tt, VTUNE = 1.0 V, extracted core (make sim)"
 
 # CROSSINGS
 # Each block bench once at the crossings that the specification's ranges allow, outside CI:

@@ -1,12 +1,14 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` on a fresh clone of commit 8b09e08 (schematic netlists, eight cores, nothing
-else running) took 3702 s of user time, that is 61.7 CPU-minutes, and 8 minutes 34 s of wall time.
-That is within the 100 CPU-minute budget. The table gives, for each bench, the wall time from each
-run's first file to its last, added up over the runs of that bench. With one ngspice thread a run
-this is close to its CPU time. The faults check runs the stab bench again at five corners with F2
-applied.
+The whole ``.ci/run`` on a fresh clone of commit 74d9259 (the core drawn and extracted, the other
+blocks as schematics, eight cores, nothing else running) took 3538 s of user time, that is 59
+CPU-minutes, and 10 minutes 18 s of wall time. That is within the 100 CPU-minute budget. It runs
+``signoff run`` on ``signoff/core.toml`` (DRC, LVS, extraction, the core bench and the fault F3,
+about 1.5 CPU-minutes, KLayout's DRC on one thread) and on ``signoff/roscoa.toml``. The table
+gives, for each bench of the second, the wall time from each run's first file to its last, added
+up over the runs of that bench. With one ngspice thread a run this is close to its CPU time. The
+faults check runs the stab bench again at five corners with F2 applied.
 
 .. list-table::
    :header-rows: 1
@@ -16,33 +18,38 @@ applied.
      - seconds, summed
    * - mc
      - 30 samples at tt, 80 us each
-     - 1155
+     - 945
    * - bands
      - 5 corners, two 40 us searches and two 120 us settled runs each
-     - 601
+     - 699
    * - osc
      - 5 corners, 120 + 100 + 70 us
-     - 585
+     - 498
    * - restart
      - 5 corners, two 90 us runs
-     - 368
+     - 340
    * - stab
      - 5 corners, one operating point and 38 ac runs each
-     - 266
+     - 259
    * - coa
      - 5 corners, AC, two DC points and a distortion transient
-     - 239
+     - 226
    * - start
      - 5 corners, 20 us after EN and a 60 us supply ramp
-     - 170
+     - 150
    * - agc, outbuf, tune, quad
      - 5 corners each
-     - 48
+     - 47
    * - faults (F2)
      - the stab bench again at 5 corners
-     - 64 (wall, in parallel)
+     - 56 (wall, in parallel)
 
-The earlier whole run took 165 CPU-minutes. Three changes brought it down, each checked against
+The extracted core costs no more than the schematic did, because the benches simulate the
+project's merged extraction (``layout/extract.tcl``): signoff's own, one line a finger with 1548
+devices and 3782 capacitors, took the osc bench at tt from about 117 s to 410 s, and the merged
+one (515 devices, about 1570 capacitors) takes about 120 s.
+
+The whole run on the schematic (commit 8b09e08) took 61.7 CPU-minutes. The earlier whole run took 165 CPU-minutes. Three changes brought it down, each checked against
 the figures it could move:
 
 - The whole-IP transients take steps of at most 20 ns in place of 10 ns, 50 a cycle at 1 MHz. At

@@ -132,10 +132,8 @@ proc mim {name w l ny x y} {
 proc block {rows pins} {
     global TRACK_W TRACK_P COL_W PIN_W PIN_P GAP
     set y 0.0
-    set up {}          ;# per row: list of {x y net} reaching up
-    set down {}
     set xmax 0.0
-    # tracks: net -> list of y, and every column drawn at the end
+    # tracks: net -> the y of each of its tracks; reach: track y -> the x of each column on it
     array set tracks {}
     foreach row $rows {
         # nets of each channel in the order they first appear

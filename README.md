@@ -34,57 +34,66 @@ gain and the drawn core's wiring take away. A supply monitor restarts the delaye
 
 ## Results
 
-Every figure below was simulated on the schematic netlists (xschem netlists of the leaf cells,
-SPICE levels above) with ngspice and the kit's combined models, in the whole `signoff run
-signoff/roscoa.toml` that `.ci/run` made on a fresh clone of commit 8b09e08 (its
-`spec/table.md` and `spec/values.csv`). Nothing is drawn or extracted yet, so every figure is
-schematic. Each row gives its worst value over the five corners and the corner where it lies; the
-mismatch rows are 30 samples at tt.
+Every figure below comes from the whole `signoff run signoff/roscoa.toml` that `.ci/run` made on
+a fresh clone of commit 74d9259 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
+kit's combined models. The core is simulated as drawn and extracted (`layout/extract.tcl`), the
+other blocks as schematics, except in the stab bench, which rebuilds the core from its schematic
+pieces to cut its loops, and in the block benches (quad, coa, tune, outbuf, agc). Each row gives
+its worst value over the five corners and the corner where it lies; the mismatch rows are 30
+samples at tt. The last column gives the worst value on the schematic core, from the run of
+commit 8b09e08 before the core was drawn (2 pF capacitors, 3 kohm lead, 5 kohm hold, no trim
+resistor).
 
-| row | limit | worst (corner) | met |
-|---|---|---|---|
-| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.157 MHz (tt) | yes |
-| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.438 MHz (ff_cold) | yes |
-| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.690 MHz (ff_cold) | yes |
-| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.379 MHz (ss_cold) | yes |
-| `quadrature` | -3 to 3 deg | 0.21 deg (ss_cold) | yes |
-| `thd`, worse output | at most 1% | 0.56% (ss_cold) | yes |
-| `amplitude`, worse output | 120 to 180 mV | 140.1 mV (ss_cold) | yes |
-| `supply` | at most 800 uA | 708 uA (tt) | yes |
-| `startup_amplitude` (stretch) | at most 30 us | 25.0 us (ss_cold) | yes |
-| `stability`, worst loop | at least 45 deg | 54.6 deg (ff_cold) | yes |
-| `agc_settled` | at most 2% | 0.07% (ff_cold) | yes |
-| `startup` | at most 10 us | 3.34 us (ss_hot) | yes |
-| `startup_oscillation` | at most 50 us | 23.1 us (ss_cold) | yes |
-| `restart_toggle`, EN low 5 us | at most 50 us | 23.9 us (ss_cold) | yes |
-| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 23.1 us (ss_cold) | yes |
-| `core_window`, core nodes from VCM in a start | at most 175 mV | 142.2 mV (ff_hot) | yes |
-| `tune_startup`, fall of VC1 | at most 100 mV | 10.8 mV (ss_hot) | yes |
-| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 139.0 mV (ss_cold) | yes |
-| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.787, 1.270 MHz (ff_cold, ff_hot) | yes |
-| `band_quadrature`, band ends | -3 to 3 deg | -1.21 deg (ff_cold, 0.8 MHz) | yes |
-| `band_thd`, band ends | at most 1% | 0.68% (ss_cold) | yes |
-| `band_amplitude`, band ends | 120 to 180 mV | 140.0 mV (ss_cold) | yes |
-| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -1.76 to 1.48 deg | yes |
-| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -1.76 to 1.48 deg | yes |
-| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -12.2 to 7.8 mV, -9.1 to 7.8 mV | yes |
-| `mc_amplitude` | 120 to 180 mV | 121.0 to 166.6 mV | yes |
-| `thd_mismatch`, worse output | at most 1% | 0.25 to 1.98%, 13 of 30 above 1% | no |
-| `coa_gain` | at least 46 dB | 22.3 dB (ss_cold) | no |
-| `coa_thd`, `coa_hd2`, `coa_balance` | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes |
-| `quad_hd3` | at most 0.2% | 0.41% (ss_cold) | no |
-| `outbuf_thd`, `outbuf_gain` | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes |
-| `agc_amplitude`, `agc_ripple` | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes |
+| row | limit | worst, extracted core (corner) | met | schematic core |
+|---|---|---|---|---|
+| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.140 MHz (tt) | yes | 1.157 MHz |
+| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.348 MHz (ff_cold) | yes | 1.438 MHz |
+| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.681 MHz (ff_cold) | yes | 0.690 MHz |
+| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.299 MHz (ss_cold) | yes | 1.379 MHz |
+| `quadrature` | -3 to 3 deg | 1.53 deg (ff_cold) | yes | 0.21 deg |
+| `thd`, worse output | at most 1% | 0.76% (ff_cold) | yes | 0.56% |
+| `amplitude`, worse output | 120 to 180 mV | 135.6 mV (ss_cold) | yes | 140.1 mV |
+| `supply` | at most 800 uA | 708 uA (tt) | yes | 708 uA |
+| `startup_amplitude` (stretch) | at most 30 us | 23.6 us (ss_cold) | yes | 25.0 us |
+| `stability`, worst loop (schematic pieces) | at least 45 deg | 54.6 deg (ff_cold) | yes | 54.6 deg |
+| `agc_settled` | at most 2% | 0.07% (ff_cold) | yes | 0.07% |
+| `startup` | at most 10 us | 3.32 us (ss_hot) | yes | 3.34 us |
+| `startup_oscillation` | at most 50 us | 20.6 us (ss_cold) | yes | 23.1 us |
+| `restart_toggle`, EN low 5 us | at most 50 us | 20.6 us (ss_cold) | yes | 23.9 us |
+| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 19.4 us (ss_hot) | yes | 23.1 us |
+| `core_window`, core nodes from VCM in a start | at most 175 mV | 163.0 mV (ff_hot) | yes | 142.2 mV |
+| `tune_startup`, fall of VC1 | at most 100 mV | 10.8 mV (ss_hot) | yes | 10.8 mV |
+| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 133.8 mV (ss_cold) | yes | 139.0 mV |
+| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.798 to 0.809, 1.246 to 1.258 MHz | yes | 0.787, 1.270 MHz |
+| `band_quadrature`, band ends | -3 to 3 deg | 1.73 deg (ss_cold) | yes | -1.21 deg |
+| `band_thd`, band ends | at most 1% | 0.94% (ss_cold) | yes | 0.68% |
+| `band_amplitude`, band ends | 120 to 180 mV | 135.2 mV (ss_cold) | yes | 140.0 mV |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -2.09 to 3.01 deg | yes | -1.76 to 1.48 deg |
+| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -2.09 to 3.01 deg | no | -1.76 to 1.48 deg |
+| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -8.8 to 8.6 mV, -13.5 to 10.2 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
+| `mc_amplitude` | 120 to 180 mV | 122.7 to 174.4 mV | yes | 121.0 to 166.6 mV |
+| `thd_mismatch`, worse output | at most 1% | 0.50 to 4.43%, 19 of 30 above 1% | no | 0.25 to 1.98% |
+| `coa_gain` (block bench) | at least 46 dB | 22.3 dB (ss_cold) | no | same |
+| `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes | same |
+| `quad_hd3` (block bench) | at most 0.2% | 0.41% (ss_cold) | no | same |
+| `outbuf_thd`, `outbuf_gain` (block bench) | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes | same |
+| `agc_amplitude`, `agc_ripple` (block bench) | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes | same |
 
-Every one of the 30 mismatch samples regulates within the 80 us run. Under mismatch the THD is
-nearly all HD2 from the core's own nodes, which the corners without mismatch do not show: the
-quads' common-mode current at 2f reaches the COA inputs, and mismatch between the two input
-conveyors turns a few percent of it into signal (`doc/failures.rst`). The COA's
-gain stays far below the 46 dB that was budgeted for quadrature, and a phase lead in the
-integrator takes out that error instead. The fault F2 (the COA's compensation capacitor left
-out) fails the stability row, as it must. The whole run took 61.7 CPU-minutes (`doc/cpu_time.rst`).
-`signoff/pending` lists every open row with its figures, and `doc/crossings.rst` the block benches
-at the crossings of supply, temperature and passives.
+`signoff run signoff/core.toml` in the same CI run passed DRC, LVS, extraction, its
+`core_supply` row (the core at its operating point, at most 570 uA) and the fault F3, and ended
+SIGNOFF PASS. The drawn core needed four repairs that its schematic runs had not called for: capacitor
+units of 10 um (the wiring took 14% off the frequency), a phase lead of 10.5 kohm, about
+100 kohm in series with each trim capacitor (the hold loop fell into a limit cycle at
+VTUNE = 0.4 V) and a hold of about 3 kohm (`doc/failures.rst`, findings 30 to 41 of
+`doc/design_review.rst`). Under mismatch the THD is nearly all HD2 from the core's own nodes,
+which the corners without mismatch do not show: the quads' common-mode current at 2f reaches
+the COA inputs, and mismatch between the two input conveyors turns a few percent of it into
+signal. The COA's gain stays far below the 46 dB that was budgeted for quadrature, and the
+phase lead in the integrator takes out that error instead. The fault F2 (the COA's compensation
+capacitor left out) fails the stability row, as it must. The whole run took 59 CPU-minutes
+(`doc/cpu_time.rst`). `signoff/pending` lists every open row with its figures, and
+`doc/crossings.rst` the block benches at the crossings of supply, temperature and passives,
+run before the core was drawn.
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
 
@@ -98,7 +107,8 @@ signoff/core.toml` finds it clean in DRC (KLayout's deck and Magic's full rules)
 and extracted with capacitance only; its one row, the core's supply current at its operating
 point, is met on the extracted netlist at tt, ss_cold and ff_hot, and the fault F3 (two gates of
 the common-centroid quads crossed in the layout script) fails LVS. Area (`core.area_um2`):
-682,190 um2, about 1690 x 404 um (fresh-clone CI run of the commit that added this section).
+681,040 um2, about 1690 x 403 um (`figures:` line of `signoff run signoff/core.toml` in the CI run
+of commit 74d9259).
 
 Floorplan: one horizontal channel of metal3 tracks, one or more a net of the core, with the
 all-pass COA (three DOCCIIs, its cmfb and its passives), R1, R3 and the capacitor array above it,
@@ -107,7 +117,7 @@ images about the channel's axis. One DOCCII cell is drawn once and placed six ti
 followers and Z mirrors are interdigitated finger by finger. Each quad is a 2 x 2 common centroid
 (the G1 pair on one diagonal, the cross-coupled G2 pair on the other) with a dummy at each end of
 both rows, and the three quads stand in the same orientation. Each capacitor is a column of one
-11.015 um unit (8 for 2 pF, 9 for C2a) with its bottom plate on the COA input; a dummy column of
+10 um unit (8 for 1.67 pF, 9 for C2a) with its bottom plate on the COA input; a dummy column of
 9 units closes each end of the array, but no dummy row runs above or below it. In every block a
 device finger or resistor segment is one generator instance with its own guard ring, its drains
 and gates reach metal3 tracks above its row and its sources and body the tracks below, by
@@ -118,7 +128,8 @@ one VDD track, so both halves see the same wiring.
 The benches simulate `layout/extract.tcl`'s netlist: Magic's extraction of the flattened core
 with each device's fingers merged into one line (`m` and `mult` both set to the finger count, so
 the kit's mismatch keeps the spread of the whole device) and coupling under 0.5 fF dropped; it
-holds 98.5% of the capacitance of signoff's own extraction and runs about four times faster.
+held 98.5% of the capacitance of signoff's own extraction when the two were compared (before the
+capacitors were resized) and runs about four times faster.
 
 ![The drawn core](doc/core_layout.png)
 
