@@ -127,14 +127,16 @@ foreach {inst cell band map} $placed {
     lassign [box values] cx1 cy1 cx2 cy2
     load core
     set ox [i2u $cx1]
+    # the pin columns start at the cell's y = 0, which a ring around the cell keeps off its edge
+    set d [expr {-[i2u $cy1]}]
     if {$band eq "a"} {
         set x $xa; set y [expr {$chan_h + 2.0}]
         set xa [expr {$xa + $w + 6.0}]
-        set edge $y
+        set edge [expr {$y + $d}]
     } else {
         set x $xb; set y [expr {-2.0 - $h}]
         set xb [expr {$xb + $w + 6.0}]
-        set edge -2.0
+        set edge [expr {-2.0 - $d}]
     }
     select cell $inst
     move to [g $x]um [g $y]um

@@ -107,8 +107,8 @@ signoff/core.toml` finds it clean in DRC (KLayout's deck and Magic's full rules)
 and extracted with capacitance only; its one row, the core's supply current at its operating
 point, is met on the extracted netlist at tt, ss_cold and ff_hot, and the fault F3 (two gates of
 the common-centroid quads crossed in the layout script) fails LVS. Area (`core.area_um2`):
-681,040 um2, about 1690 x 403 um (`figures:` line of `signoff run signoff/core.toml` in the CI run
-of commit 74d9259).
+682,710 um2, about 1690 x 404 um (`figures:` line of `signoff run signoff/core.toml` in the CI run
+of the commit that last changed this section).
 
 Floorplan: one horizontal channel of metal3 tracks, one or more a net of the core, with the
 all-pass COA (three DOCCIIs, its cmfb and its passives), R1, R3 and the capacitor array above it,
@@ -116,7 +116,7 @@ and the integrating COA, R4 and the servo below it, drawn upside down, so COA1 a
 images about the channel's axis. One DOCCII cell is drawn once and placed six times; its input
 followers and Z mirrors are interdigitated finger by finger. Each quad is a 2 x 2 common centroid
 (the G1 pair on one diagonal, the cross-coupled G2 pair on the other) with a dummy at each end of
-both rows, and the three quads stand in the same orientation. Each capacitor is a column of one
+both rows and a substrate ring around it, and the three quads stand in the same orientation. Each capacitor is a column of one
 10 um unit (8 for 1.67 pF, 9 for C2a) with its bottom plate on the COA input; a dummy column of
 9 units closes each end of the array, but no dummy row runs above or below it. In every block a
 device finger or resistor segment is one generator instance with its own guard ring, its drains
