@@ -116,7 +116,8 @@ and the integrating COA, R4 and the servo below it, drawn upside down, so COA1 a
 images about the channel's axis. One DOCCII cell is drawn once and placed six times; its input
 followers and Z mirrors are interdigitated finger by finger. Each quad is a 2 x 2 common centroid
 (the G1 pair on one diagonal, the cross-coupled G2 pair on the other) with a dummy at each end of
-both rows and a substrate ring around it, and the three quads stand in the same orientation. Each capacitor is a column of one
+both rows and a substrate ring around it, and the three quads stand in the same orientation.
+Each capacitor is a column of one
 10 um unit (8 for 1.67 pF, 9 for C2a) with its bottom plate on the COA input; a dummy column of
 9 units closes each end of the array, but no dummy row runs above or below it. In every block a
 device finger or resistor segment is one generator instance with its own guard ring, its drains
