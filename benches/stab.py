@@ -316,7 +316,7 @@ def build(netlist_text, coa_text, netlist, header, folder):
     mim = "sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8"
     mim_in = "sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=9 m=9"
     kick = "sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1"
-    lead = "0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=11 mult=1 m=1"  # in series with C4, as in the core
+    lead = "0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=12 mult=1 m=1"  # in series with C4, as in the core
     supply = {"VDD": "vdd", "VSS": "0"}
     loops = []
     copies = [cmfb_open, coa_open]

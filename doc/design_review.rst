@@ -266,7 +266,7 @@ Review of the changes for the drawn core
 
 The drawn core was reviewed once more from the specification and the plan alone, against four
 changes that its extracted runs needed: 10 um capacitor units (1.67 pF a side), the phase-lead
-resistor raised from about 3 kohm (first to 7.3, then to 10.5 kohm), about 100 kohm in series
+resistor raised from about 3 kohm (first to 7.3, then to 10.5 and 11.4 kohm), about 100 kohm in series
 with each trim capacitor, and the benches simulating the project's merged extraction. The
 findings and what the design does about them follow. Figures are from the extracted core in the
 whole sign-off run named in the README unless a run is named here.

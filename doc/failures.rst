@@ -423,3 +423,11 @@ Figures in this section come from the extracted core (layout/core.tcl, layout/ex
   included spice/core.spice and spice/coa.spice too, so it never saw the drawn core, and showed
   band-end quadrature of -2.6 deg where the extracted core gave +2.7 deg. Fix: the bench takes
   the core from the netlist that signoff hands over, with ``core`` in its cell list.
+- **Quadrature under mismatch at 4.41 deg (mean + 3 sigma, at most 4) after the quads gained
+  their substrate ring.** The ring changed the order of the extracted netlist, so the same seeds
+  drew another set of 30 samples: the mean stayed near 0.7 deg and sigma came out 1.21 deg
+  against 0.85 deg before, -2.95 to 4.41 deg (whole sign-off run). On the extracted core the
+  mismatch spread of the quadrature is about twice the schematic's (sigma 0.54 deg). The corners
+  and band ends then spread from -0.8 to 1.7 deg, off centre by half a degree. Fix: the lead
+  resistor from about 10.5 to 11.4 kohm (L = 12 um), which centres that spread and the mismatch
+  mean on zero.

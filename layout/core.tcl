@@ -51,7 +51,7 @@ set size [block [list \
     {
         {m XMHP p18 0.42 0.15 1 HB KICK VDD VDD} {m XMHN n18 0.42 0.15 1 HB KICK VSS VSS}
         {m XMS1 n18 0.84 0.5 1 V1P HB V1N VSS} {m XMS2 n18 0.84 0.5 1 V2P HB V2N VSS}
-        {r XRZ4P 11 1 P2 P2Z} {r XRZ4N 11 1 N2 N2Z}
+        {r XRZ4P 12 1 P2 P2Z} {r XRZ4N 12 1 N2 N2Z}
         {c XCKP 5.5 5.5 1 KICK P1} {c XCKN 5.5 5.5 1 VSS N1}
     } \
     [list \

@@ -31,10 +31,11 @@ XC4N V2P N2Z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=8 m=8
 * without, -0.18 deg with 3 kohm, in a 60 us hand run of the osc deck). The drawn core's wiring
 * at the virtual grounds and outputs adds more lag, which grows faster than the frequency: with
 * 7.3 kohm and 1.67 pF the extracted core gave 1.0 deg at 0.8 MHz and 3.0 deg at 1.31 MHz
-* (whole sign-off run and bands bench), so Rz is about 10.5 kohm (L = 11 um), which splits that
-* spread about zero.
-XRZ4P P2 P2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=11 mult=1 m=1
-XRZ4N N2 N2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=11 mult=1 m=1
+* (whole sign-off run and bands bench). With about 10.5 kohm (L = 11 um) the corners and band
+* ends spread from -0.8 to 1.7 deg, so Rz is about 11.4 kohm (L = 12 um), which centres that
+* spread on zero.
+XRZ4P P2 P2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=12 mult=1 m=1
+XRZ4N N2 N2Z VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=12 mult=1 m=1
 
 * OFFSET SERVO
 * The quads multiply each COA's input offset by (g1 + g2)/(g1 - g2), about 4.5, and V2 takes

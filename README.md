@@ -17,7 +17,7 @@ trims each COA's input offset, which the quads would otherwise multiply by 4 to 
 Until the delayed enable about 3 kohm across each core pair holds the core balanced, and a faster
 pair of the servo nulls each COA against its own output, so the release starts from one DC state;
 about 100 kohm in series with each trim capacitor keeps that hold loop from cycling. About
-10.5 kohm in series with each integrating capacitor gives the phase lead that the COA's finite
+11.4 kohm in series with each integrating capacitor gives the phase lead that the COA's finite
 gain and the drawn core's wiring take away. A supply monitor restarts the delayed enable after a dip of the supply.
 
 ```
@@ -82,7 +82,7 @@ resistor).
 `signoff run signoff/core.toml` in the same CI run passed DRC, LVS, extraction, its
 `core_supply` row (the core at its operating point, at most 570 uA) and the fault F3, and ended
 SIGNOFF PASS. The drawn core needed four repairs that its schematic runs had not called for: capacitor
-units of 10 um (the wiring took 14% off the frequency), a phase lead of 10.5 kohm, about
+units of 10 um (the wiring took 14% off the frequency), a phase lead of 11.4 kohm, about
 100 kohm in series with each trim capacitor (the hold loop fell into a limit cycle at
 VTUNE = 0.4 V) and a hold of about 3 kohm (`doc/failures.rst`, findings 30 to 41 of
 `doc/design_review.rst`). Under mismatch the THD is nearly all HD2 from the core's own nodes,
@@ -162,7 +162,7 @@ xschem and checks the netlist against the description. The levels above are SPIC
 | quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
 | quadin | cells/quadin.cir | AP AN P N G1 G2 VSS | R1, the quad at 9/8 of the width (W/L 2.25/4), with C2a at 9/8 of C2b a gain of 9/8 for the all-pass section |
 | servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input; until ENDLY, faster hold pairs null each COA against its own output |
-| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIM columns of 10 um units (8, C2a 9), 10.5 kohm phase lead in series with C4, offset servo, 3 kohm hold of both pairs until the delayed enable, start-up kick; drawn in layout/core.tcl |
+| core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIM columns of 10 um units (8, C2a 9), 11.4 kohm phase lead in series with C4, offset servo, 3 kohm hold of both pairs until the delayed enable, start-up kick; drawn in layout/core.tcl |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
 | tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 and VPRE replicas, integrator held until VC2 regulates |
 | agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one between VC2 and VC1), preset and hold |
