@@ -49,7 +49,10 @@ project's merged extraction (``layout/extract.tcl``): signoff's own, one line a 
 devices and 3782 capacitors, took the osc bench at tt from about 117 s to 410 s, and the merged
 one (515 devices, about 1570 capacitors) takes about 120 s.
 
-The whole run on the schematic (commit 8b09e08) took 61.7 CPU-minutes. The earlier whole run took 165 CPU-minutes. Three changes brought it down, each checked against
+The run of commit 41e68b4, which the README's results come from, took 85 CPU-minutes of user
+time and 14 minutes of wall time, with one more osc simulation (``make sim``) running beside it on
+the same eight cores; the figures of that run are not a measure of the benches alone. The whole
+run on the schematic (commit 8b09e08) took 61.7 CPU-minutes. The earlier whole run took 165 CPU-minutes. Three changes brought it down, each checked against
 the figures it could move:
 
 - The whole-IP transients take steps of at most 20 ns in place of 10 ns, 50 a cycle at 1 MHz. At

@@ -35,7 +35,7 @@ gain and the drawn core's wiring take away. A supply monitor restarts the delaye
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/roscoa.toml` that `.ci/run` made on
-a fresh clone of commit 74d9259 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
+a fresh clone of commit 41e68b4 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
 kit's combined models. The core is simulated as drawn and extracted (`layout/extract.tcl`), the
 other blocks as schematics, except in the stab bench, which rebuilds the core from its schematic
 pieces to cut its loops, and in the block benches (quad, coa, tune, outbuf, agc). Each row gives
@@ -46,33 +46,33 @@ resistor).
 
 | row | limit | worst, extracted core (corner) | met | schematic core |
 |---|---|---|---|---|
-| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.140 MHz (tt) | yes | 1.157 MHz |
-| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.348 MHz (ff_cold) | yes | 1.438 MHz |
-| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.681 MHz (ff_cold) | yes | 0.690 MHz |
-| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.299 MHz (ss_cold) | yes | 1.379 MHz |
-| `quadrature` | -3 to 3 deg | 1.53 deg (ff_cold) | yes | 0.21 deg |
-| `thd`, worse output | at most 1% | 0.76% (ff_cold) | yes | 0.56% |
-| `amplitude`, worse output | 120 to 180 mV | 135.6 mV (ss_cold) | yes | 140.1 mV |
+| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.150 MHz (tt) | yes | 1.157 MHz |
+| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.358 MHz (ff_cold) | yes | 1.438 MHz |
+| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.684 MHz (ff_cold) | yes | 0.690 MHz |
+| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.312 MHz (ss_cold) | yes | 1.379 MHz |
+| `quadrature` | -3 to 3 deg | -1.13 deg (ss_hot) | yes | 0.21 deg |
+| `thd`, worse output | at most 1% | 0.77% (ff_cold) | yes | 0.56% |
+| `amplitude`, worse output | 120 to 180 mV | 135.4 mV (ss_cold) | yes | 140.1 mV |
 | `supply` | at most 800 uA | 708 uA (tt) | yes | 708 uA |
-| `startup_amplitude` (stretch) | at most 30 us | 23.6 us (ss_cold) | yes | 25.0 us |
+| `startup_amplitude` (stretch) | at most 30 us | 24.6 us (ss_cold) | yes | 25.0 us |
 | `stability`, worst loop (schematic pieces) | at least 45 deg | 54.6 deg (ff_cold) | yes | 54.6 deg |
 | `agc_settled` | at most 2% | 0.07% (ff_cold) | yes | 0.07% |
 | `startup` | at most 10 us | 3.32 us (ss_hot) | yes | 3.34 us |
-| `startup_oscillation` | at most 50 us | 20.6 us (ss_cold) | yes | 23.1 us |
-| `restart_toggle`, EN low 5 us | at most 50 us | 20.6 us (ss_cold) | yes | 23.9 us |
+| `startup_oscillation` | at most 50 us | 21.6 us (ss_cold) | yes | 23.1 us |
+| `restart_toggle`, EN low 5 us | at most 50 us | 20.7 us (ss_hot) | yes | 23.9 us |
 | `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 19.4 us (ss_hot) | yes | 23.1 us |
-| `core_window`, core nodes from VCM in a start | at most 175 mV | 163.0 mV (ff_hot) | yes | 142.2 mV |
-| `tune_startup`, fall of VC1 | at most 100 mV | 10.8 mV (ss_hot) | yes | 10.8 mV |
-| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 133.8 mV (ss_cold) | yes | 139.0 mV |
-| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.798 to 0.809, 1.246 to 1.258 MHz | yes | 0.787, 1.270 MHz |
-| `band_quadrature`, band ends | -3 to 3 deg | 1.73 deg (ss_cold) | yes | -1.21 deg |
-| `band_thd`, band ends | at most 1% | 0.94% (ss_cold) | yes | 0.68% |
-| `band_amplitude`, band ends | 120 to 180 mV | 135.2 mV (ss_cold) | yes | 140.0 mV |
-| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -2.09 to 3.01 deg | yes | -1.76 to 1.48 deg |
-| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -2.09 to 3.01 deg | no | -1.76 to 1.48 deg |
-| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -8.8 to 8.6 mV, -13.5 to 10.2 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
-| `mc_amplitude` | 120 to 180 mV | 122.7 to 174.4 mV | yes | 121.0 to 166.6 mV |
-| `thd_mismatch`, worse output | at most 1% | 0.50 to 4.43%, 19 of 30 above 1% | no | 0.25 to 1.98% |
+| `core_window`, core nodes from VCM in a start | at most 175 mV | 162.1 mV (tt) | yes | 142.2 mV |
+| `tune_startup`, fall of VC1 | at most 100 mV | 10.9 mV (ss_hot) | yes | 10.8 mV |
+| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 133.7 mV (ss_cold) | yes | 139.0 mV |
+| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.798 to 0.808, 1.247 to 1.258 MHz | yes | 0.787, 1.270 MHz |
+| `band_quadrature`, band ends | -3 to 3 deg | -1.27 deg (ss_hot) | yes | -1.21 deg |
+| `band_thd`, band ends | at most 1% | 0.92% (ss_cold) | yes | 0.68% |
+| `band_amplitude`, band ends | 120 to 180 mV | 135.0 mV (ss_cold) | yes | 140.0 mV |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.95 to 3.87 deg | yes | -1.76 to 1.48 deg |
+| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.95 to 3.87 deg | no | -1.76 to 1.48 deg |
+| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -8.7 to 9.1 mV, -13.7 to 10.8 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
+| `mc_amplitude` | 120 to 180 mV | 122.2 to 176.3 mV | yes | 121.0 to 166.6 mV |
+| `thd_mismatch`, worse output | at most 1% | 0.45 to 5.07%, 13 of 30 above 1% | no | 0.25 to 1.98% |
 | `coa_gain` (block bench) | at least 46 dB | 22.3 dB (ss_cold) | no | same |
 | `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes | same |
 | `quad_hd3` (block bench) | at most 0.2% | 0.41% (ss_cold) | no | same |
@@ -85,12 +85,16 @@ SIGNOFF PASS. The drawn core needed four repairs that its schematic runs had not
 units of 10 um (the wiring took 14% off the frequency), a phase lead of 11.4 kohm, about
 100 kohm in series with each trim capacitor (the hold loop fell into a limit cycle at
 VTUNE = 0.4 V) and a hold of about 3 kohm (`doc/failures.rst`, findings 30 to 41 of
-`doc/design_review.rst`). Under mismatch the THD is nearly all HD2 from the core's own nodes,
+`doc/design_review.rst`). The quadrature under mismatch is met only just: on the extracted core
+its sigma is 1.3 deg, twice the schematic's, and a change to the drawn core reorders the netlist,
+so the same seeds draw another set of samples (4.41 deg in the run before the last lead change).
+Under mismatch the THD is nearly all HD2 from the core's own nodes,
 which the corners without mismatch do not show: the quads' common-mode current at 2f reaches
 the COA inputs, and mismatch between the two input conveyors turns a few percent of it into
 signal. The COA's gain stays far below the 46 dB that was budgeted for quadrature, and the
 phase lead in the integrator takes out that error instead. The fault F2 (the COA's compensation
-capacitor left out) fails the stability row, as it must. The whole run took 59 CPU-minutes
+capacitor left out) fails the stability row, as it must. The whole run took 85 CPU-minutes with
+another simulation beside it; the run of 74d9259, with nothing else running, took 59
 (`doc/cpu_time.rst`). `signoff/pending` lists every open row with its figures, and
 `doc/crossings.rst` the block benches at the crossings of supply, temperature and passives,
 run before the core was drawn.
@@ -107,8 +111,8 @@ signoff/core.toml` finds it clean in DRC (KLayout's deck and Magic's full rules)
 and extracted with capacitance only; its one row, the core's supply current at its operating
 point, is met on the extracted netlist at tt, ss_cold and ff_hot, and the fault F3 (two gates of
 the common-centroid quads crossed in the layout script) fails LVS. Area (`core.area_um2`):
-682,710 um2, about 1690 x 404 um (`figures:` line of `signoff run signoff/core.toml` in the CI run
-of the commit that last changed this section).
+684,420 um2, about 1690 x 405 um (`figures:` line of `signoff run signoff/core.toml` in the CI run
+of commit 41e68b4).
 
 Floorplan: one horizontal channel of metal3 tracks, one or more a net of the core, with the
 all-pass COA (three DOCCIIs, its cmfb and its passives), R1, R3 and the capacitor array above it,
