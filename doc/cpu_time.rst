@@ -49,9 +49,13 @@ project's merged extraction (``layout/extract.tcl``): signoff's own, one line a 
 devices and 3782 capacitors, took the osc bench at tt from about 117 s to 410 s, and the merged
 one (515 devices, about 1570 capacitors) takes about 120 s.
 
-The run of commit 41e68b4, which the README's results come from, took 85 CPU-minutes of user
-time and 14 minutes of wall time, with one more osc simulation (``make sim``) running beside it on
-the same eight cores; the figures of that run are not a measure of the benches alone. The whole
+The runs of commit 41e68b4, which the README's results come from, and of 761c8be (its
+documentation) took 85 and 89 CPU-minutes of user time and about 14 minutes of wall time; the
+first had one more osc simulation (``make sim``) beside it, the second nothing else of ours. The
+same benches took up to 75% more time than in the run of 74d9259 (osc 928 s against 534 s, mc
+1663 s against 1066 s), while the osc bench at tt alone took 141 s against about 120 s, so most
+of the difference is contention on the host between parallel runs, and the margin to the
+100 CPU-minute budget is small on eight cores. The whole
 run on the schematic (commit 8b09e08) took 61.7 CPU-minutes. The earlier whole run took 165 CPU-minutes. Three changes brought it down, each checked against
 the figures it could move:
 

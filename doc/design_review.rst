@@ -266,9 +266,10 @@ Review of the changes for the drawn core
 
 The drawn core was reviewed once more from the specification and the plan alone, against four
 changes that its extracted runs needed: 10 um capacitor units (1.67 pF a side), the phase-lead
-resistor raised from about 3 kohm (first to 7.3, then to 10.5 and 11.4 kohm), about 100 kohm in series
-with each trim capacitor, and the benches simulating the project's merged extraction. The
-findings and what the design does about them follow. Figures are from the extracted core in the
+resistor raised from about 3 to 7.3 kohm, about 100 kohm in series with each trim capacitor, and
+the benches simulating the project's merged extraction. The lead's later steps to 10.5 and
+11.4 kohm and the hold switches at twice the width came after this review and were not reviewed
+again. The findings and what the design does about them follow. Figures are from the extracted core in the
 whole sign-off run named in the README unless a run is named here.
 
 .. list-table::

@@ -72,7 +72,7 @@ resistor).
 | `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.95 to 3.87 deg | no | -1.76 to 1.48 deg |
 | `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -8.7 to 9.1 mV, -13.7 to 10.8 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
 | `mc_amplitude` | 120 to 180 mV | 122.2 to 176.3 mV | yes | 121.0 to 166.6 mV |
-| `thd_mismatch`, worse output | at most 1% | 0.45 to 5.07%, 13 of 30 above 1% | no | 0.25 to 1.98% |
+| `thd_mismatch`, worse output | at most 1% | 0.45 to 5.07%, 13 of 30 above 1% (14 in a rerun) | no | 0.25 to 1.98% |
 | `coa_gain` (block bench) | at least 46 dB | 22.3 dB (ss_cold) | no | same |
 | `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes | same |
 | `quad_hd3` (block bench) | at most 0.2% | 0.41% (ss_cold) | no | same |
