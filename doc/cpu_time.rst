@@ -53,10 +53,13 @@ The runs of commit 41e68b4, which the README's results come from, and of 761c8be
 documentation) took 85 and 89 CPU-minutes of user time and about 14 minutes of wall time; the
 first had one more osc simulation (``make sim``) beside it, the second nothing else of ours. The
 same benches took up to 75% more time than in the run of 74d9259 (osc 928 s against 534 s, mc
-1663 s against 1066 s), while the osc bench at tt alone took 141 s against about 120 s, so most
-of the difference is contention on the host between parallel runs, and the margin to the
-100 CPU-minute budget is small on eight cores. The whole
-run on the schematic (commit 8b09e08) took 61.7 CPU-minutes. The earlier whole run took 165 CPU-minutes. Three changes brought it down, each checked against
+1663 s against 1066 s), while the osc bench at tt, run alone, took 141 s against about 120 s
+for an earlier cut of the drawn core. The circuit's changes therefore account for about a quarter
+of it; the rest was not explained, and the host's load from outside these runs was
+not measured. The margin to the 100 CPU-minute budget is small.
+
+The whole run on the schematic (commit 8b09e08) took 61.7 CPU-minutes, and the earlier whole run
+on the schematic took 165 CPU-minutes. Three changes brought it down, each checked against
 the figures it could move:
 
 - The whole-IP transients take steps of at most 20 ns in place of 10 ns, 50 a cycle at 1 MHz. At
