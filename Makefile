@@ -54,7 +54,7 @@ netlist: check-schematics $(BUILD)/netlist/cells.spice $(BUILD)/netlist/core.spi
 # LAYOUT
 # layout/core.tcl draws the core in Magic with the kit's device generators and writes its GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-$(BUILD)/layout/core.gds: $(wildcard layout/*.tcl)
+$(BUILD)/layout/core.gds: $(filter-out layout/extract.tcl,$(wildcard layout/*.tcl)) spice/core.spice
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl > core.log 2>&1 \
 	  || { tail -20 core.log; exit 1; }

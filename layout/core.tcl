@@ -89,8 +89,7 @@ set placed {
 # V2, the virtual grounds P1 N1 P2 N2 and the lead nodes) lies between a VSS and a VDD track, and
 # its twin lies between the same two, so both halves see the same neighbours; the supplies take a
 # track at each such place.
-set ports {VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1 IBD2 IBD3 IBD4 IBD5 IBD6
-    IBC1 IBC2 IBS}
+set ports [subckt_ports [file join [file dirname $LAYOUT] spice core.spice] core]
 set nets {VSS V1P VDD V1N VSS V2P VDD V2N VSS P1 VDD N1 VSS P2 VDD N2 VSS P2Z VDD N2Z VSS
     TRIM1 VDD TRIM2 VSS C1_G VDD C2_G VSS VCM VC1 VC2 VG4 IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1
     IBC2 IBS C1_YB RST C2_YB KICK HB C1_X3 C1_X3R C1_REF C1_GZ C2_X3 C2_X3R C2_REF C2_GZ}
@@ -192,5 +191,4 @@ foreach net [lsort -unique $nets] {
 select top cell
 puts "core: [box width] x [box height] internal units"
 gds write [file join $OUT core.gds]
-if {[info exists env(CORE_KEEP_OPEN)]} { return }
 quit -noprompt

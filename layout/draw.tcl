@@ -18,6 +18,17 @@ proc r {layer x1 y1 x2 y2} {
 }
 proc i2u {v} { return [expr {$v * $::GRID}] }
 
+# the ports of subcircuit NAME in a SPICE file, in their order
+proc subckt_ports {file name} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    if {![regexp -line -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
+        error "no .subckt $name in $file"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
 # via stacks, centred on x y
 proc v12 {x y} {
     r m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
@@ -192,11 +203,8 @@ proc block {rows pins} {
                         # series joins alternate bottom and top, in metal1 across the rings
                         if {$prev ne {}} {
                             lassign $prev pxt pyt pyb
-                            if {$i % 2 == 0} {
-                                r m1 [expr {$pxt - 0.13}] [expr {$pyb - 0.16}] [expr {$xt + 0.13}] [expr {$pyb + 0.16}]
-                            } else {
-                                r m1 [expr {$pxt - 0.13}] [expr {$pyt - 0.16}] [expr {$xt + 0.13}] [expr {$pyt + 0.16}]
-                            }
+                            set yj [expr {$i % 2 == 0 ? $pyb : $pyt}]
+                            r m1 [expr {$pxt - 0.13}] [expr {$yj - 0.16}] [expr {$xt + 0.13}] [expr {$yj + 0.16}]
                         }
                         if {$i == 1} { lappend ucols [list $xt $yt $a] }
                         if {$i == $k} {

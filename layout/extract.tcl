@@ -1,4 +1,4 @@
-# The drawn core's netlist for simulation: make extract runs it in batch after layout/core.tcl.
+# The drawn core's netlist for simulation: make layout runs it in batch after layout/core.tcl.
 #   magic -dnull -noconsole -rcfile <kit magicrc> layout/extract.tcl
 # Magic extracts the flattened core with its wiring capacitance, and ext2spice merges the
 # fingers of each device into one line with M = fingers. Coupling capacitors under 0.5 fF are
@@ -10,6 +10,7 @@
 # as the schematic's single device of M fingers has.
 set LAYOUT [file dirname [file normalize [info script]]]
 set OUT [file join [file dirname $LAYOUT] build layout]
+source [file join $LAYOUT draw.tcl]
 drc off
 gds read [file join $OUT core.gds]
 load core
@@ -27,7 +28,7 @@ ext2spice -o [file join $OUT core_flat.spice]
 set in [open [file join $OUT core_flat.spice]]
 set out [open [file join $OUT core_ext.spice] w]
 puts $out "* core extracted from build/layout/core.gds by layout/extract.tcl (generated, not committed)"
-puts $out ".subckt core VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1 IBD2 IBD3 IBD4 IBD5 IBD6 IBC1 IBC2 IBS"
+puts $out ".subckt core [subckt_ports [file join [file dirname $LAYOUT] spice core.spice] core]"
 while {[gets $in line] >= 0} {
     if {[string index $line 0] eq "*" || [string match ".end*" $line]} { continue }
     regsub { M=([0-9]+)} $line { mult=\1 m=\1} line
