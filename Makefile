@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem-home
 XSCHEMRC    := $(BUILD)/xschemrc
 
-.PHONY: all netlist schematics check-schematics layout layout-png sim crossings test pytest signoff pending clean
+.PHONY: all netlist schematics check-schematics model layout layout-png sim crossings test pytest signoff pending clean
 
 all: netlist
 
@@ -50,6 +50,15 @@ $(BUILD)/netlist/core.spice: spice/core.spice spice/coa.spice $(CORE_CELLS:%=$(B
 	cat $(CORE_CELLS:%=$(BUILD)/netlist/%.spice) spice/coa.spice spice/core.spice | grep -v '^Cwire' > $@
 
 netlist: check-schematics $(BUILD)/netlist/cells.spice $(BUILD)/netlist/core.spice
+
+# MODEL
+# the Verilog-A model, compiled with OpenVAF for ngspice's OSDI interface
+MODEL := $(BUILD)/model/roscoa.osdi
+$(MODEL): model/roscoa.va
+	mkdir -p $(BUILD)/model
+	openvaf model/roscoa.va -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
+
+model: $(MODEL)
 
 # LAYOUT
 # layout/core.tcl draws the core in Magic with the kit's device generators and writes its GDS
@@ -105,7 +114,7 @@ crossings: netlist $(CROSSINGS)/crossings.toml
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist model layout
 	status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

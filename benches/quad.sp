@@ -26,7 +26,24 @@ foreach step 50 100 200 280
   print g_{$step}_us
 end
 
+* load on the driving COA at VG1 - VG2 = 0.1 V: g1 + g2, and the gate capacitance at AP (the
+* share of two devices' channels, each half of its gate area), both for the model
+alterparam dv=0.1
+reset
+alter VAP dc = 0.501
+alter VAN dc = 0.501
+op
+let g_sum_us = 1e6 * (i(vp) + i(vn)) / 2e-3
+print g_sum_us
+alter VAP acmag = 1
+alter VAN acmag = 1
+ac lin 1 1e6 1e6
+let c_gate_ff = -1e15 * imag(i(vap)) / (2 * pi * 1e6)
+print c_gate_ff
+
 * distortion at 1 MHz, VG1 - VG2 = 0.1 V
+alter VAP acmag = 0
+alter VAN acmag = 0
 alterparam dv=0.1
 reset
 tran 5n 4u 2u

@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+import cmath
+import math
+import os
+import re
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+import sine  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from stab import BenchError, header_lines, logical_lines, read_cells, run_ngspice  # noqa: E402
+
+CELLS = ["core", "doccii", "cmfb", "quad", "vcm", "tune", "agc", "outbuf", "bias"]
+OSDI = os.path.join(ROOT, "build", "model", "roscoa.osdi")
+PROBLEMS = (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op(?! started| finished successfully)",
+            r"simulation\(s\) aborted", r"timestep too small")
+
+# Frequency comparison: the same bench, the same runs and the same window for transistors and model
+RUNS = ((0.4, 60e-6), (1.0, 50e-6), (1.6, 50e-6))  # VTUNE (V), stop (s)
+CYCLES = 5
+AC_BAND = (0.3e6, 2.0e6)  # Hz, where the COA's gain is fitted
+
+# Core nets the model carries, each with its twin, and the pairs that the model joins by a capacitor
+TWIN = {"P1": "N1", "P2": "N2", "V1P": "V1N", "V2P": "V2N", "P2Z": "N2Z"}
+TWIN.update({value: key for key, value in TWIN.items()})
+SIGNALS = set(TWIN)
+ACROSS = {  # (net, net) of one polarity: model parameter
+    ("V2P", "P1"): "c2a", ("V1N", "P1"): "c2b", ("V2N", "P2Z"): "c4",
+    ("V1P", "P2"): "c_v1_p2", ("V2N", "P1"): "c_v2_p1",
+}
+SHUNT = {"P1": "c_p1", "P2": "c_p2", "V1P": "c_v1", "V2P": "c_v2", "P2Z": "c_z"}
+POSITIVE = {"P1", "P2", "V1P", "V2P", "P2Z"}
+
+# COA instances of the drawn core (layout/core.tcl): internal nets and the ports of each
+COAS = {
+    1: {"prefixes": ("C1_", "XD1.", "XD2.", "XD3.", "XCM1.", "XP1."),
+        "ports": {"P1": "pa", "N1": "na", "V1P": "opa", "V1N": "ona", "TRIM1": "trima",
+                  "IBD1": "ia1", "IBD2": "ia2", "IBD3": "ia3", "IBC1": "ia4"}},
+    2: {"prefixes": ("C2_", "XD4.", "XD5.", "XD6.", "XCM2.", "XP2."),
+        "ports": {"P2": "pa", "N2": "na", "V2P": "opa", "V2N": "ona", "TRIM2": "trima",
+                  "IBD4": "ia1", "IBD5": "ia2", "IBD6": "ia3", "IBC2": "ia4"}},
+}
+SHARED = {"VDD": "vdda", "VSS": "0", "VCM": "vcm"}
+INSTANCES = {"XD1": "xd1", "XD2": "xd2", "XD3": "xd3", "XCM1": "xcm", "XP1": "",
+             "XD4": "xd1", "XD5": "xd2", "XD6": "xd3", "XCM2": "xcm", "XP2": ""}
+
+# Supply current of the blocks that the model bench does not run (bias, vcm, two output buffers,
+# core servo), from the plan's budgets; the model's supply current is not judged
+IDD_REST = 150e-6
+AGC_PLANT = 130e-6 * 0.15 / (2 * 2e-12)  # 1/s per V of VG4: the agc bench's core stand-in
+C_INT = 14.5e-12  # F, the agc's integrating capacitor (85 um MIM)
+
+
+# NUMBERS
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if match is None:
+        raise BenchError(f"not a value: {text}")
+    return float(match[1]) * UNITS.get(match[2], 1.0)
+
+
+def printed(log_text, names):
+    """The last value printed under each name, as `name = value` lines of print, echo or meas."""
+    found = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and match[1] in names:
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+# BLOCK BENCHES
+# Each block bench is run as it is, through the sign-off header and netlist: its own model and
+# cell includes are dropped, and only the SPICE levels (spice/) are kept.
+
+def block_deck(path, preamble, control=None):
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = handle.read().splitlines()
+    deck = [lines[0]] + preamble
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue
+        if keyword == ".include":
+            target = os.path.normpath(os.path.join(ROOT, "benches", words[1].strip("\"'")))
+            if os.path.relpath(target, ROOT).startswith("spice" + os.sep) and not defines_cell(target):
+                deck.append(f".include {target}")
+            continue
+        deck.append(line)
+    text = "\n".join(deck) + "\n"
+    if control is not None:
+        text = text[:text.lower().index(".control")] + control
+    return text
+
+
+def defines_cell(path):
+    with open(path) as handle:
+        return any(name in CELLS for name in read_cells(handle.read()))
+
+
+def quad_fit(figures):
+    """K, the conductance at equal gates and the cubic residual of one quad device."""
+    steps = numpy.array([0.05, 0.1, 0.2, 0.28])
+    conductances = numpy.array([figures[f"g_{int(step * 1000)}_us"] for step in steps]) * 1e-6
+    slope, intercept = numpy.polyfit(steps, conductances, 1)
+    # i = g v (1 - a3 v^2) at 75 mV a side: HD3 = a3 V^2 / 4
+    return {"kq": slope, "g_zero": intercept, "a3": 4 * figures["hd3_pct"] / 100 / 0.075 ** 2,
+            "g_sum": figures["g_sum_us"] * 1e-6, "c_quad": figures["c_gate_ff"] * 1e-15}
+
+
+def tune_fit(figures):
+    """The law G = (VTUNE - V0) / (Rt Vx) through the tune bench's three points, Vx = VCM / 5."""
+    points = numpy.array([0.4, 1.0, 1.6])
+    conductances = numpy.array([figures["g_lo_us"], figures["g_mid_us"], figures["g_hi_us"]]) * 1e-6
+    slope, intercept = numpy.polyfit(points, conductances, 1)
+    vx = figures["vcm"] / 5
+    return {"v0": -intercept / slope, "rt": 1 / (slope * vx), "vx": vx, "vc2": figures["vc2"],
+            "preset": figures["d_mv"] / 1000, "vcm_ratio": figures["vcm"] / 0.9,
+            "law_residual_pct": 100 * numpy.max(numpy.abs(numpy.polyval([slope, intercept], points)
+                                                          / conductances - 1))}
+
+
+def agc_fit(figures):
+    """OTA gm and zero resistor that give the agc bench's crossover and margin on its plant."""
+    omega = 2 * math.pi * figures["f_cross_khz"] * 1e3
+    margin = math.radians(figures["pm_deg"])
+    # L = plant gm (1 + s Rz C) / (s^2 C): the margin is the zero's phase at the crossover
+    return {"set_gain": figures["amp_mv"] / 150, "r_zero": math.tan(margin) / (omega * C_INT),
+            "gm_ota": omega ** 2 * C_INT * math.cos(margin) / AGC_PLANT, "c_int": C_INT}
+
+
+def gain_fit(frequencies, gains):
+    """a0 / ((1 + s / wp)(1 + s / w2)) through the measured gain, w2 found on a grid."""
+    best = None
+    for pole in numpy.concatenate([numpy.geomspace(2e6, 1e9, 400), [numpy.inf]]):
+        shifted = gains * (1 + 1j * frequencies / pole)
+        inverse = 1 / shifted
+        # 1 / shifted = 1 / a0 + j f / (a0 fp)
+        u = numpy.mean(inverse.real)
+        v = numpy.sum(inverse.imag * frequencies) / numpy.sum(frequencies ** 2)
+        if u <= 0 or v <= 0:
+            continue
+        a0, first = 1 / u, u / v
+        fitted = a0 / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / pole))
+        error = numpy.max(numpy.abs(fitted / gains - 1))
+        if best is None or error < best[0]:
+            best = (error, a0, first, pole)
+    if best is None:
+        raise BenchError("the COA's gain fits no two-pole form")
+    error, a0, first, pole = best
+    return {"a0": a0, "gbw": a0 * first, "pole": min(pole, 1e12), "fit_error_pct": 100 * error}
+
+
+COA_CONTROL = """.control
+op
+ac lin 18 {low} {high}
+let a = (i(vmpa) - i(vmna)) / 4
+let zin = (v(pa) - v(na)) / 2
+wrdata {name}_gain.txt real(a) imag(a)
+let rin = real(zin)
+meas ac r_in find rin at=1e6
+alter IDP acmag = 0
+alter IDN acmag = 0
+alter VMPA acmag = 1
+alter VMNA acmag = 1
+alter VMNA acphase = 180
+ac lin 1 1e6 1e6
+let yout = -(i(vmpa) - i(vmna)) / (v(opa) - v(ona))
+let g_out = real(yout)
+let c_out = imag(yout) / (2 * pi * 1e6)
+print g_out c_out
+.endc
+.end
+"""
+
+
+def read_columns(path, count):
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[1] < 2 * count or len(data) < 3:
+        raise BenchError(f"{path}: {data.shape[1]} columns, want {2 * count}")
+    return data
+
+
+def coa_fit(folder, preamble, number_, wiring):
+    """The COA's gain, input resistance and output admittance from the coa bench's gain section,
+    with the drawn COA's own wiring added at its nodes."""
+    name = f"coa{number_}"
+    control = COA_CONTROL.format(low=AC_BAND[0], high=AC_BAND[1], name=name)
+    text = block_deck("benches/coa.sp", preamble, control)
+    text = text.replace(".control", "* WIRING OF THE DRAWN COA\n" + "\n".join(wiring) + "\n\n.control", 1)
+    log = run_ngspice(text, folder, name, PROBLEMS)
+    data = read_columns(os.path.join(folder, f"{name}_gain.txt"), 2)
+    frequencies = data[:, 0]
+    gains = data[:, 1] + 1j * data[:, 3]
+    figures = printed(log, ["r_in", "g_out", "c_out"])
+    fitted = gain_fit(frequencies, gains)
+    at = numpy.argmin(numpy.abs(frequencies - 1.25e6))
+    fitted.update(figures)
+    fitted["gain_db"] = 20 * math.log10(abs(gains[at]))
+    return fitted
+
+
+# THE CORE'S NETLIST
+
+def core_cell(netlist_text):
+    cells = read_cells(netlist_text)
+    if "core" not in cells:
+        raise BenchError("no .subckt core in the netlist")
+    return cells["core"]
+
+
+def drawn_wiring(core, number_):
+    """Capacitors of the drawn core that touch one COA's internal nets, as lines on the coa
+    bench's gain section XA; none for a schematic core, whose wiring estimates sit in the cells."""
+    spec = COAS[number_]
+    lines = []
+
+    def bench_net(net):
+        if net in spec["ports"]:
+            return spec["ports"][net]
+        if net in SHARED:
+            return SHARED[net]
+        if net.startswith(spec["prefixes"][0]):
+            return "xa." + net[len(spec["prefixes"][0]):].lower()
+        instance, _, inner = net.partition(".")
+        if inner and net.startswith(spec["prefixes"]):
+            base = INSTANCES[instance]
+            return f"xa.{base}.{inner.lower()}" if base else f"xa.{inner.lower()}"
+        return "0"
+
+    for line in core["body"]:
+        words = line.split()
+        if not words[0].upper().startswith("C") or len(words) < 4:
+            continue
+        ends = words[1:3]
+        if not any(end.startswith(spec["prefixes"]) for end in ends):
+            continue
+        first, second = bench_net(ends[0]), bench_net(ends[1])
+        if first != second:
+            lines.append(f"Cdrawn{len(lines) + 1} {first} {second} {words[3]}")
+    return lines
+
+
+def passives(core, folder, preamble):
+    """Capacitors and the lead resistor between the core's signal nets, each device measured at
+    the corner, and the wiring at those nets, as the model's parameters."""
+    values = {name: 0.0 for name in list(ACROSS.values()) + list(SHUNT.values())}
+    tests, resistors = [], []
+    for line in core["body"]:
+        words, parameters = split_line(line)
+        if not words or not words[0].upper().startswith(("X", "C")):
+            continue
+        ends = words[1:3]
+        inside = [end for end in ends if end in SIGNALS]
+        if not inside:
+            continue
+        model = words[-1].lower() if words[0].upper().startswith("X") else ""
+        internal = any(end.startswith(COAS[1]["prefixes"] + COAS[2]["prefixes"]) for end in ends)
+        if words[0].upper().startswith("C") and len(words) >= 4 and "=" not in words[3]:
+            if not internal:  # a COA's own wiring is in the coa bench's run
+                add_capacitor(values, ends, number(words[3]))
+        elif "cap_mim" in model and internal:
+            continue  # a COA's own capacitor (the cmfb's sense), carried in its output admittance
+        elif "cap_mim" in model:
+            tests.append((f"Xc{len(tests) + 1} t{len(tests) + 1} 0 {words[-1]} {parameters}", ends))
+        elif "res_" in model and len(inside) == 2:
+            resistors.append(f"Xr{len(resistors) + 1} r{len(resistors) + 1} 0 0 {words[-1]} {parameters}")
+    if not tests or not resistors:
+        raise BenchError("the core holds no capacitor or no lead resistor between its signal nets")
+    lines = [f"{test} \nVt{index} t{index} 0 dc 0 ac 1" for index, (test, _) in enumerate(tests, 1)]
+    lines += [f"{resistor}\nVr{index} r{index} 0 dc 1" for index, resistor in enumerate(resistors, 1)]
+    control = [".control", "op"] + [f"let rr{index} = -1 / i(vr{index})" for index in range(1, len(resistors) + 1)]
+    control += [f"print rr{index}" for index in range(1, len(resistors) + 1)]
+    control += ["ac lin 1 1e6 1e6"] + [f"let cc{index} = -imag(i(vt{index})) / (2 * pi * 1e6)"
+                                        for index in range(1, len(tests) + 1)]
+    control += [f"print cc{index}" for index in range(1, len(tests) + 1)] + [".endc", ".end", ""]
+    text = "\n".join(["Roscoa model bench: the core's capacitors and lead resistor at the corner"] + preamble
+                     + lines + control)
+    names = [f"cc{index}" for index in range(1, len(tests) + 1)] + [f"rr{index}" for index in range(1, len(resistors) + 1)]
+    figures = printed(run_ngspice(text, folder, "passives", PROBLEMS), names)
+    for index, (_, ends) in enumerate(tests, 1):
+        add_capacitor(values, ends, figures[f"cc{index}"])
+    leads = [figures[f"rr{index}"] for index in range(1, len(resistors) + 1)]
+    values["r_lead"] = sum(leads) / len(leads)
+    return values
+
+
+def split_line(line):
+    match = re.search(r"\s\S+=", line)
+    if match is None:
+        return line.split(), ""
+    return line[:match.start()].split(), line[match.start():].strip()
+
+
+def add_capacitor(values, ends, value):
+    """One capacitor of the balanced core, counted per side: each pair in the model stands for
+    both polarities, so a side gets half of what its net and its twin's net carry."""
+    first, second = ends
+    if first in SIGNALS and second in SIGNALS:
+        if TWIN[first] == second:
+            # across a pair: twice the capacitance from each side to the common mode
+            values[SHUNT[first if first in POSITIVE else second]] += 2 * value
+            return
+        for (one, other), name in ACROSS.items():
+            for a, b, sign in ((first, second, 1), (second, first, 1),
+                               (TWIN[first], TWIN[second], 1), (TWIN[second], TWIN[first], 1)):
+                if (a, b) == (one, other):
+                    values[name] += value / 2
+                    return
+            for a, b in ((first, TWIN[second]), (TWIN[second], first), (TWIN[first], second),
+                         (second, TWIN[first])):
+                if (a, b) == (one, other):
+                    # the opposite polarity: a negative coupling and a shunt at each end
+                    values[name] -= value / 2
+                    values[SHUNT[first if first in POSITIVE else TWIN[first]]] += value
+                    values[SHUNT[second if second in POSITIVE else TWIN[second]]] += value
+                    return
+        # between pairs the model does not join: a shunt at each end
+        values[SHUNT[first if first in POSITIVE else TWIN[first]]] += value / 2
+        values[SHUNT[second if second in POSITIVE else TWIN[second]]] += value / 2
+        return
+    inside = first if first in SIGNALS else second
+    values[SHUNT[inside if inside in POSITIVE else TWIN[inside]]] += value / 2
+
+
+# RUNS OF THE WHOLE IP
+# The osc bench's circuit, with its control block replaced by three short runs; the model runs in
+# the same circuit with the IP's instance replaced by the Verilog-A device.
+
+def ip_deck(preamble, model_line=None):
+    text = block_deck("benches/osc.sp", preamble, "")
+    if model_line is not None:
+        text, count = re.subn(r"(?im)^XIP\s+(.*)\sroscoa\s*$", r"NIP \1 roscoa_model", text)
+        if count != 1:
+            raise BenchError("the osc bench has no single XIP instance of roscoa")
+        text += model_line + "\n"
+    lines = [text, ".control", "set wr_singlescale", "set wr_vecnames", "save v(outi) v(outq) v(vmid)"]
+    if model_line is not None:
+        lines.insert(2, f"pre_osdi {OSDI}")
+    for vtune, stop in RUNS:
+        lines += [f"alterparam vtune={vtune}", "reset", f"tran 5n {stop:g} 0 20n",
+                  "linearize v(outi) v(outq) v(vmid)", "let di = v(outi) - v(vmid)", "let dq = v(outq) - v(vmid)",
+                  f"wrdata {{label}}_{vtune:.1f}.txt di dq", "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def frequencies(folder, label, deck):
+    for vtune, _ in RUNS:
+        stale = os.path.join(folder, f"{label}_{vtune:.1f}.txt")
+        if os.path.exists(stale):
+            os.remove(stale)
+    run_ngspice(deck.replace("{label}", label), folder, label, PROBLEMS)
+    found = {}
+    for vtune, stop in RUNS:
+        record = os.path.join(folder, f"{label}_{vtune:.1f}.txt")
+        try:
+            time, inphase, quadrature = sine.read(record, stop)
+            found[vtune] = sine.measure_pair(time, inphase, quadrature, CYCLES)["f_hz"] / 1e6
+        except sine.BadRecord as error:
+            raise BenchError(f"{label} at VTUNE = {vtune} V: {error}") from None
+    return found
+
+
+def model_card(parameters):
+    words = [f"{name}={value:.6g}" for name, value in sorted(parameters.items())]
+    lines, line = [], ".model roscoa_model roscoa"
+    for word in words:
+        if len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return "\n".join(lines + [line])
+
+
+def main():
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    if not os.path.isfile(OSDI):
+        raise BenchError(f"{OSDI} is not built (make model)")
+    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    os.makedirs(folder, exist_ok=True)
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    for cell in CELLS:
+        if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"cell {cell} is not in the netlist")
+    preamble = header_lines() + [f".include {netlist}"]
+    init = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    core = core_cell(netlist_text)
+
+    # FIT
+    parameters, figures = {}, {}
+    quad = quad_fit(printed(run_ngspice(block_deck("benches/quad.sp", preamble), folder, "quad", PROBLEMS),
+                            ["g_50_us", "g_100_us", "g_200_us", "g_280_us", "hd3_pct", "g_sum_us", "c_gate_ff"]))
+    tune_figures = printed(run_ngspice(block_deck("benches/tune.sp", preamble), folder, "tune", PROBLEMS),
+                           ["g_lo_us", "g_mid_us", "g_hi_us", "vcm", "vc2", "d_mv", "idd_ua"])
+    tune = tune_fit(tune_figures)
+    agc_figures = printed(run_ngspice(block_deck("benches/agc.sp", preamble), folder, "agc", PROBLEMS),
+                          ["amp_mv", "pm_deg", "f_cross_khz", "idd_ua"])
+    agc = agc_fit(agc_figures)
+    coas = {index: coa_fit(folder, preamble, index, drawn_wiring(core, index)) for index in COAS}
+    core_values = passives(core, folder, preamble)
+
+    parameters.update({key: quad[key] for key in ("kq", "g_zero", "a3", "g_sum", "c_quad")})
+    parameters.update({key: tune[key] for key in ("v0", "rt", "vx", "vc2", "preset", "vcm_ratio")})
+    parameters.update({key: agc[key] for key in ("set_gain", "r_zero", "gm_ota", "c_int")})
+    parameters["i_ota"] = 0.1 * agc["gm_ota"]
+    for index, coa in coas.items():
+        for key in ("a0", "gbw", "pole", "r_in", "g_out", "c_out"):
+            parameters[f"{key}_{index}"] = coa[key]
+    parameters.update(core_values)
+    coa_idd = printed(run_ngspice(block_deck("benches/coa.sp", preamble, ".control\nop\nlet idd_ua = -i(vdda) * 1e6\n"
+                                                                           "print idd_ua\n.endc\n.end\n"),
+                                  folder, "coa_supply", PROBLEMS), ["idd_ua"])["idd_ua"]
+    parameters["idd"] = (2 * coa_idd + tune_figures["idd_ua"] + agc_figures["idd_ua"]) * 1e-6 + IDD_REST
+
+    # COMPARE
+    transistors = frequencies(folder, "transistors", ip_deck(preamble))
+    model = frequencies(folder, "model", ip_deck(preamble, model_card(parameters)))
+    errors = {vtune: 100 * (model[vtune] / transistors[vtune] - 1) for vtune in transistors}
+
+    lines = [f"f_err_pct = {max(abs(error) for error in errors.values()):.6g}"]
+    for vtune, error in errors.items():
+        tag = f"{int(round(vtune * 10)):02d}"
+        lines += [f"f_transistors_{tag}_mhz = {transistors[vtune]:.6g}", f"f_model_{tag}_mhz = {model[vtune]:.6g}",
+                  f"f_err_{tag}_pct = {error:.6g}"]
+    for index, coa in coas.items():
+        lines += [f"fit_coa{index}_gain_db = {coa['gain_db']:.6g}", f"fit_coa{index}_a0 = {coa['a0']:.6g}",
+                  f"fit_coa{index}_gbw_mhz = {coa['gbw'] / 1e6:.6g}", f"fit_coa{index}_pole_mhz = {coa['pole'] / 1e6:.6g}",
+                  f"fit_coa{index}_error_pct = {coa['fit_error_pct']:.6g}",
+                  f"fit_coa{index}_rin_kohm = {coa['r_in'] / 1e3:.6g}",
+                  f"fit_coa{index}_gout_us = {coa['g_out'] * 1e6:.6g}", f"fit_coa{index}_cout_ff = {coa['c_out'] * 1e15:.6g}"]
+    lines += [f"fit_kq_us_per_v = {quad['kq'] * 1e6:.6g}", f"fit_g_zero_us = {quad['g_zero'] * 1e6:.6g}",
+              f"fit_g_sum_us = {quad['g_sum'] * 1e6:.6g}", f"fit_a3_per_v2 = {quad['a3']:.6g}",
+              f"fit_c_quad_ff = {quad['c_quad'] * 1e15:.6g}",
+              f"fit_v0_v = {tune['v0']:.6g}", f"fit_rt_kohm = {tune['rt'] / 1e3:.6g}", f"fit_vx_mv = {tune['vx'] * 1e3:.6g}",
+              f"fit_law_residual_pct = {tune['law_residual_pct']:.6g}", f"fit_vc2_v = {tune['vc2']:.6g}",
+              f"fit_set_gain = {agc['set_gain']:.6g}", f"fit_gm_ota_us = {agc['gm_ota'] * 1e6:.6g}",
+              f"fit_r_zero_kohm = {agc['r_zero'] / 1e3:.6g}",
+              f"fit_c2a_pf = {core_values['c2a'] * 1e12:.6g}", f"fit_c2b_pf = {core_values['c2b'] * 1e12:.6g}",
+              f"fit_c4_pf = {core_values['c4'] * 1e12:.6g}", f"fit_r_lead_kohm = {core_values['r_lead'] / 1e3:.6g}",
+              f"fit_idd_ua = {parameters['idd'] * 1e6:.6g}"]
+    lines += [f"fit_{name}_ff = {core_values[name] * 1e15:.6g}" for name in SHUNT.values()]
+    with open(os.path.join(folder, "model.cir"), "w") as handle:
+        handle.write(model_card(parameters) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"model: {error}")
