@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem-home
 XSCHEMRC    := $(BUILD)/xschemrc
 
-.PHONY: all netlist schematics check-schematics model layout layout-png sim crossings test pytest signoff pending clean
+.PHONY: all netlist schematics check-schematics model layout layout-png sim crossings records test pytest signoff pending clean
 
 all: netlist
 
@@ -109,6 +109,21 @@ crossings: netlist $(CROSSINGS)/crossings.toml
 	-signoff sim $(CROSSINGS)/crossings.toml $(BLOCK_BENCHES) --corner ss_cold_low_rc --out $(CROSSINGS)/ss_cold_low_rc > $(CROSSINGS)/ss_cold_low_rc.log 2>&1
 	-signoff sim $(CROSSINGS)/crossings.toml $(BLOCK_BENCHES) --corner ff_hot_high_rc --out $(CROSSINGS)/ff_hot_high_rc > $(CROSSINGS)/ff_hot_high_rc.log 2>&1
 	cat $(CROSSINGS)/*.log
+
+# RECORDS
+# Too long for CI: the model bench at every corner, then the Verilog-A model it fitted runs the
+# tuning curve (0.4 to 1.6 V in 50 mV steps, every corner) and 2 ms spectra at tt. The tables
+# and pictures land in doc/ and are committed with the run that made them.
+RECORD_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
+RECORDS        := $(BUILD)/records
+
+records: netlist model layout
+	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/roscoa.toml model --corner $$corner --out $(RECORDS)/fit_$$corner \
+	    > $(RECORDS)/fit_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/records.py $(RECORDS) doc
 
 # TESTS AND SIGN-OFF
 pytest:

@@ -19,7 +19,7 @@ PROBLEMS = (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op(?! started| fi
             r"simulation\(s\) aborted", r"timestep too small")
 
 # Frequency comparison: the same bench, the same runs and the same window for transistors and model
-RUNS = ((0.4, 60e-6), (1.0, 50e-6), (1.6, 50e-6))  # VTUNE (V), stop (s)
+RUNS = ((0.4, 90e-6), (1.0, 60e-6), (1.6, 65e-6))  # VTUNE (V), stop (s)
 CYCLES = 5
 AC_BAND = (0.3e6, 2.0e6)  # Hz, where the COA's gain is fitted
 
@@ -34,18 +34,15 @@ ACROSS = {  # (net, net) of one polarity: model parameter
 SHUNT = {"P1": "c_p1", "P2": "c_p2", "V1P": "c_v1", "V2P": "c_v2", "P2Z": "c_z"}
 POSITIVE = {"P1", "P2", "V1P", "V2P", "P2Z"}
 
-# COA instances of the drawn core (layout/core.tcl): internal nets and the ports of each
+# COAs of the drawn core (layout/core.tcl): the prefixes of their inner nets, and their ports in
+# the coa cell's order
 COAS = {
     1: {"prefixes": ("C1_", "XD1.", "XD2.", "XD3.", "XCM1.", "XP1."),
-        "ports": {"P1": "pa", "N1": "na", "V1P": "opa", "V1N": "ona", "TRIM1": "trima",
-                  "IBD1": "ia1", "IBD2": "ia2", "IBD3": "ia3", "IBC1": "ia4"}},
+        "nets": ("VDD", "VSS", "P1", "N1", "V1P", "V1N", "VCM", "IBD1", "IBD2", "IBD3", "IBC1", "TRIM1", "RST")},
     2: {"prefixes": ("C2_", "XD4.", "XD5.", "XD6.", "XCM2.", "XP2."),
-        "ports": {"P2": "pa", "N2": "na", "V2P": "opa", "V2N": "ona", "TRIM2": "trima",
-                  "IBD4": "ia1", "IBD5": "ia2", "IBD6": "ia3", "IBC2": "ia4"}},
+        "nets": ("VDD", "VSS", "P2", "N2", "V2P", "V2N", "VCM", "IBD4", "IBD5", "IBD6", "IBC2", "TRIM2", "RST")},
 }
-SHARED = {"VDD": "vdda", "VSS": "0", "VCM": "vcm"}
-INSTANCES = {"XD1": "xd1", "XD2": "xd2", "XD3": "xd3", "XCM1": "xcm", "XP1": "",
-             "XD4": "xd1", "XD5": "xd2", "XD6": "xd3", "XCM2": "xcm", "XP2": ""}
+SHARED = {"VDD", "VSS", "VCM", "RST"}
 
 # Supply current of the blocks that the model bench does not run (bias, vcm, two output buffers,
 # core servo), from the plan's budgets; the model's supply current is not judged
@@ -126,7 +123,7 @@ def tune_fit(figures):
     slope, intercept = numpy.polyfit(points, conductances, 1)
     vx = figures["vcm"] / 5
     return {"v0": -intercept / slope, "rt": 1 / (slope * vx), "vx": vx, "vc2": figures["vc2"],
-            "preset": figures["d_mv"] / 1000, "vcm_ratio": figures["vcm"] / 0.9,
+            "preset": figures["d_mv"] / 1000, "vcm_tune": figures["vcm"],
             "law_residual_pct": 100 * numpy.max(numpy.abs(numpy.polyval([slope, intercept], points)
                                                           / conductances - 1))}
 
@@ -141,33 +138,52 @@ def agc_fit(figures):
 
 
 def gain_fit(frequencies, gains):
-    """a0 / ((1 + s / wp)(1 + s / w2)) through the measured gain, w2 found on a grid."""
+    """a0 / ((1 + s / wp)(1 + s / w2)) through the measured gain: a start on a grid of w2, then
+    Gauss-Newton on the complex logarithm, so that gain and phase weigh alike."""
     best = None
-    for pole in numpy.concatenate([numpy.geomspace(2e6, 1e9, 400), [numpy.inf]]):
-        shifted = gains * (1 + 1j * frequencies / pole)
-        inverse = 1 / shifted
-        # 1 / shifted = 1 / a0 + j f / (a0 fp)
+    for pole in numpy.geomspace(2e6, 1e9, 200):
+        inverse = 1 / (gains * (1 + 1j * frequencies / pole))
+        # 1 / (gain (1 + s / w2)) = 1 / a0 + j f / (a0 fp)
         u = numpy.mean(inverse.real)
         v = numpy.sum(inverse.imag * frequencies) / numpy.sum(frequencies ** 2)
-        if u <= 0 or v <= 0:
-            continue
-        a0, first = 1 / u, u / v
-        fitted = a0 / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / pole))
-        error = numpy.max(numpy.abs(fitted / gains - 1))
-        if best is None or error < best[0]:
-            best = (error, a0, first, pole)
+        if u > 0 and v > 0:
+            error = numpy.max(numpy.abs(shape(frequencies, (1 / u, u / v, pole)) / gains - 1))
+            if best is None or error < best[0]:
+                best = (error, numpy.log([1 / u, u / v, pole]))
     if best is None:
         raise BenchError("the COA's gain fits no two-pole form")
-    error, a0, first, pole = best
-    return {"a0": a0, "gbw": a0 * first, "pole": min(pole, 1e12), "fit_error_pct": 100 * error}
+    guess = best[1]
+    for _ in range(30):
+        residual = numpy.log(shape(frequencies, numpy.exp(guess)) / gains)
+        jacobian = numpy.empty((len(frequencies), 3), dtype=complex)
+        for index in range(3):
+            step = numpy.zeros(3)
+            step[index] = 1e-6
+            jacobian[:, index] = (numpy.log(shape(frequencies, numpy.exp(guess + step)) / gains) - residual) / 1e-6
+        stacked = numpy.concatenate([jacobian.real, jacobian.imag])
+        update = numpy.linalg.lstsq(stacked, -numpy.concatenate([residual.real, residual.imag]), rcond=None)[0]
+        guess = guess + update
+        if numpy.max(numpy.abs(update)) < 1e-9:
+            break
+    a0, first, pole = numpy.exp(guess)
+    error = numpy.max(numpy.abs(shape(frequencies, (a0, first, pole)) / gains - 1))
+    return {"a0": a0, "gbw": a0 * first, "pole": pole, "fit_error_pct": 100 * error}
 
 
-COA_CONTROL = """.control
-op
+def shape(frequencies, parameters):
+    a0, first, pole = parameters
+    return a0 / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / pole))
+
+
+# Transient op straight away: the gmin and source stepping of the coa bench's operating point
+# fail at every corner and take a third of its time
+COA_CONTROL = """.option optran=0 0 0 100n 10u 0
+.control
 ac lin 18 {low} {high}
 let a = (i(vmpa) - i(vmna)) / 4
+let yload = (i(vmpa) - i(vmna)) / (v(opa) - v(ona))
 let zin = (v(pa) - v(na)) / 2
-wrdata {name}_gain.txt real(a) imag(a)
+wrdata {name}_gain.txt real(a) imag(a) real(yload) imag(yload)
 let rin = real(zin)
 meas ac r_in find rin at=1e6
 alter IDP acmag = 0
@@ -184,6 +200,25 @@ print g_out c_out
 .end
 """
 
+OUTBUF_CONTROL = """.control
+alter CP = 1e-18
+alter CN = 1e-18
+ac lin 1 1e6 1e6
+let yin = -i(vp) / v(inp)
+let g_buffer = real(yin)
+let c_buffer = imag(yin) / (2 * pi * 1e6)
+let buffer_gain = mag(v(out) / (v(inp) - v(inn)))
+print g_buffer c_buffer buffer_gain
+.endc
+.end
+"""
+
+
+def outbuf_fit(folder, preamble):
+    """The output buffer's gain and the admittance that it puts on each core node."""
+    log = run_ngspice(block_deck("benches/outbuf.sp", preamble, OUTBUF_CONTROL), folder, "outbuf", PROBLEMS)
+    return printed(log, ["g_buffer", "c_buffer", "buffer_gain"])
+
 
 def read_columns(path, count):
     try:
@@ -195,19 +230,27 @@ def read_columns(path, count):
     return data
 
 
-def coa_fit(folder, preamble, number_, wiring):
+def coa_fit(folder, preamble, number_, drawn):
     """The COA's gain, input resistance and output admittance from the coa bench's gain section,
-    with the drawn COA's own wiring added at its nodes."""
+    with the COA as drawn where the core is."""
     name = f"coa{number_}"
     control = COA_CONTROL.format(low=AC_BAND[0], high=AC_BAND[1], name=name)
     text = block_deck("benches/coa.sp", preamble, control)
-    text = text.replace(".control", "* WIRING OF THE DRAWN COA\n" + "\n".join(wiring) + "\n\n.control", 1)
+    if drawn is not None:
+        text, count = re.subn(r"(?im)^(XA\s.*\s)coa\s*$", rf"\1coa_drawn{number_}", text)
+        if count != 1:
+            raise BenchError("the coa bench has no single gain section XA")
+        text = text.replace(".control", "* THE COA AS DRAWN\n" + "\n".join(drawn) + "\n\n.control", 1)
     log = run_ngspice(text, folder, name, PROBLEMS)
-    data = read_columns(os.path.join(folder, f"{name}_gain.txt"), 2)
+    data = read_columns(os.path.join(folder, f"{name}_gain.txt"), 4)
     frequencies = data[:, 0]
     gains = data[:, 1] + 1j * data[:, 3]
+    loads = data[:, 5] + 1j * data[:, 7]
     figures = printed(log, ["r_in", "g_out", "c_out"])
-    fitted = gain_fit(frequencies, gains)
+    # The bench reads the current that reaches the load, and the model's COA carries its own
+    # output admittance: the fit takes the current into a short.
+    output = figures["g_out"] + 2j * math.pi * frequencies * figures["c_out"]
+    fitted = gain_fit(frequencies, gains * (1 + output / loads))
     at = numpy.argmin(numpy.abs(frequencies - 1.25e6))
     fitted.update(figures)
     fitted["gain_db"] = 20 * math.log10(abs(gains[at]))
@@ -223,36 +266,54 @@ def core_cell(netlist_text):
     return cells["core"]
 
 
-def drawn_wiring(core, number_):
-    """Capacitors of the drawn core that touch one COA's internal nets, as lines on the coa
-    bench's gain section XA; none for a schematic core, whose wiring estimates sit in the cells."""
+def element_nets(line):
+    words, _ = split_line(line)
+    if words[0].upper().startswith("C"):
+        return words[1:3]
+    return words[1:-1]
+
+
+def drawn_coa(core, number_):
+    """One COA of the drawn core as a subcircuit in the coa cell's port order: every device of the
+    extracted core on that COA's inner nets or its own ports, and every capacitor on its inner
+    nets, whose far end is tied to VSS where it lies outside the COA. None for a schematic core,
+    whose COAs are instances of the coa cell."""
+    if any(line.split()[-1].lower() == "coa" for line in core["body"] if line[0] in "Xx"):
+        return None
     spec = COAS[number_]
+    ports = spec["nets"]
+    # Nets that extraction left unnamed (a_X_Y#, between resistor segments) are the COA's where a
+    # device joins them to its inner nets.
+    named = {net for line in core["body"] if line[0] in "XxCc" for net in element_nets(line)
+             if net.startswith(spec["prefixes"])}
+    devices = [element_nets(line) for line in core["body"] if line[0] in "Xx"]
+    grown = True
+    while grown:
+        grown = False
+        for nets in devices:
+            if any(net in named for net in nets):
+                for net in nets:
+                    if "#" in net and net not in named:
+                        named.add(net)
+                        grown = True
+    inner = named.__contains__
     lines = []
-
-    def bench_net(net):
-        if net in spec["ports"]:
-            return spec["ports"][net]
-        if net in SHARED:
-            return SHARED[net]
-        if net.startswith(spec["prefixes"][0]):
-            return "xa." + net[len(spec["prefixes"][0]):].lower()
-        instance, _, inner = net.partition(".")
-        if inner and net.startswith(spec["prefixes"]):
-            base = INSTANCES[instance]
-            return f"xa.{base}.{inner.lower()}" if base else f"xa.{inner.lower()}"
-        return "0"
-
     for line in core["body"]:
+        if line[0] not in "XxCc":
+            continue
+        nets = element_nets(line)
+        if line[0] in "Cc":
+            if not any(inner(net) for net in nets):
+                continue
+        elif not all(inner(net) or net in ports for net in nets) or all(net in SIGNALS or net in SHARED
+                                                                          for net in nets):
+            continue
         words = line.split()
-        if not words[0].upper().startswith("C") or len(words) < 4:
-            continue
-        ends = words[1:3]
-        if not any(end.startswith(spec["prefixes"]) for end in ends):
-            continue
-        first, second = bench_net(ends[0]), bench_net(ends[1])
-        if first != second:
-            lines.append(f"Cdrawn{len(lines) + 1} {first} {second} {words[3]}")
-    return lines
+        for index in range(1, 1 + len(nets)):
+            if not inner(words[index]) and words[index] not in ports:
+                words[index] = "VSS"
+        lines.append(" ".join(words))
+    return [f".subckt coa_drawn{number_} {' '.join(ports)}"] + lines + [".ends"]
 
 
 def passives(core, folder, preamble):
@@ -358,6 +419,17 @@ def ip_deck(preamble, model_line=None):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def ip_vcm_ratio(folder, preamble):
+    """VCM over VMID in the whole IP, enabled, at its operating point: the bias cell's supply
+    monitor returns its current through VCM, which the tune bench does not load."""
+    text = block_deck("benches/osc.sp", preamble, ".control\nop\nlet vcm_ratio = v(xip.vcm) / v(vmid)\n"
+                                                   "print vcm_ratio\n.endc\n.end\n")
+    text, count = re.subn(r"(?im)^(VEN\s+\S+\s+\S+)\s.*$", r"\1 dc {vdd}", text)
+    if count != 1:
+        raise BenchError("the osc bench has no single enable source VEN")
+    return printed(run_ngspice(text, folder, "vcm", PROBLEMS), ["vcm_ratio"])["vcm_ratio"]
+
+
 def frequencies(folder, label, deck):
     for vtune, _ in RUNS:
         stale = os.path.join(folder, f"{label}_{vtune:.1f}.txt")
@@ -417,18 +489,23 @@ def main():
     agc_figures = printed(run_ngspice(block_deck("benches/agc.sp", preamble), folder, "agc", PROBLEMS),
                           ["amp_mv", "pm_deg", "f_cross_khz", "idd_ua"])
     agc = agc_fit(agc_figures)
-    coas = {index: coa_fit(folder, preamble, index, drawn_wiring(core, index)) for index in COAS}
+    coas = {index: coa_fit(folder, preamble, index, drawn_coa(core, index)) for index in COAS}
     core_values = passives(core, folder, preamble)
+    buffer = outbuf_fit(folder, preamble)
+    for name in ("c_v1", "c_v2"):
+        core_values[name] += buffer["c_buffer"]
 
     parameters.update({key: quad[key] for key in ("kq", "g_zero", "a3", "g_sum", "c_quad")})
-    parameters.update({key: tune[key] for key in ("v0", "rt", "vx", "vc2", "preset", "vcm_ratio")})
+    parameters.update({key: tune[key] for key in ("v0", "rt", "vc2", "preset", "vcm_tune")})
+    parameters["vcm_ratio"] = ip_vcm_ratio(folder, preamble)
     parameters.update({key: agc[key] for key in ("set_gain", "r_zero", "gm_ota", "c_int")})
     parameters["i_ota"] = 0.1 * agc["gm_ota"]
     for index, coa in coas.items():
         for key in ("a0", "gbw", "pole", "r_in", "g_out", "c_out"):
             parameters[f"{key}_{index}"] = coa[key]
     parameters.update(core_values)
-    coa_idd = printed(run_ngspice(block_deck("benches/coa.sp", preamble, ".control\nop\nlet idd_ua = -i(vdda) * 1e6\n"
+    parameters["buffer_gain"] = buffer["buffer_gain"]
+    coa_idd = printed(run_ngspice(block_deck("benches/coa.sp", preamble, ".option optran=0 0 0 100n 10u 0\n.control\nop\nlet idd_ua = -i(vdda) * 1e6\n"
                                                                            "print idd_ua\n.endc\n.end\n"),
                                   folder, "coa_supply", PROBLEMS), ["idd_ua"])["idd_ua"]
     parameters["idd"] = (2 * coa_idd + tune_figures["idd_ua"] + agc_figures["idd_ua"]) * 1e-6 + IDD_REST
@@ -454,11 +531,13 @@ def main():
               f"fit_c_quad_ff = {quad['c_quad'] * 1e15:.6g}",
               f"fit_v0_v = {tune['v0']:.6g}", f"fit_rt_kohm = {tune['rt'] / 1e3:.6g}", f"fit_vx_mv = {tune['vx'] * 1e3:.6g}",
               f"fit_law_residual_pct = {tune['law_residual_pct']:.6g}", f"fit_vc2_v = {tune['vc2']:.6g}",
+              f"fit_vcm_ratio = {parameters['vcm_ratio']:.6g}",
               f"fit_set_gain = {agc['set_gain']:.6g}", f"fit_gm_ota_us = {agc['gm_ota'] * 1e6:.6g}",
               f"fit_r_zero_kohm = {agc['r_zero'] / 1e3:.6g}",
               f"fit_c2a_pf = {core_values['c2a'] * 1e12:.6g}", f"fit_c2b_pf = {core_values['c2b'] * 1e12:.6g}",
               f"fit_c4_pf = {core_values['c4'] * 1e12:.6g}", f"fit_r_lead_kohm = {core_values['r_lead'] / 1e3:.6g}",
-              f"fit_idd_ua = {parameters['idd'] * 1e6:.6g}"]
+              f"fit_buffer_gain = {buffer['buffer_gain']:.6g}", f"fit_c_buffer_ff = {buffer['c_buffer'] * 1e15:.6g}",
+              f"fit_g_buffer_us = {buffer['g_buffer'] * 1e6:.6g}", f"fit_idd_ua = {parameters['idd'] * 1e6:.6g}"]
     lines += [f"fit_{name}_ff = {core_values[name] * 1e15:.6g}" for name in SHUNT.values()]
     with open(os.path.join(folder, "model.cir"), "w") as handle:
         handle.write(model_card(parameters) + "\n")

@@ -68,15 +68,16 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     // TUNING LAW
     parameter real v0 = -0.08;          // V, G = (VTUNE - V0) / (Rt Vx)
     parameter real rt = 580e3 from (0:inf);  // ohm, with the source
-    parameter real vx = 0.1 from (0:inf);    // V
     parameter real vcm_ratio = 0.5556;  // VCM / VMID
-    parameter real vc2 = 1.3;           // V, lower gate of R1 and R3
+    parameter real vc2 = 1.3;           // V, lower gate of R1 and R3 with VCM at vcm_tune
+    parameter real vcm_tune = 0.5;      // V
     parameter real preset = 0.014;      // V, VPRE below VC2
     // QUADS
     parameter real kq = 125e-6 from (0:inf);  // S/V, g1 - g2 = K (VG1 - VG2) + g_zero
     parameter real g_zero = 0.0;        // S
     parameter real g_sum = 80e-6;       // S, g1 + g2 with VG2 = vg_bench and VG1 0.1 V above it
-    parameter real vg_bench = 1.3;      // V
+    parameter real vg_bench = 1.3;      // V, VG2 where g_sum was read
+    parameter real vs_bench = 0.5;      // V, the sources there
     parameter real a3 = 0.25 from (0:inf);  // 1/V^2, third-order residual of each device
     parameter real c_quad = 70e-15;     // F, gate capacitance of one device
     parameter real r1_ratio = 1.125;    // R1 over R3 and R4
@@ -128,7 +129,7 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     parameter real t_bias = 0.5e-6;     // s
     parameter real vdd_trip = 1.45;     // V, supply monitor
 
-    real enable, endly, bias_level, vcm, conductance, vc1, vpre, g1, g2, g4, g2_r4, low, high;
+    real enable, endly, bias_level, vcm, vx, conductance, vc1, vc2_now, vpre, g1, g2, g4, g2_r4, low, high;
     real rectified, error, v_soft;
 
     analog begin
@@ -148,14 +149,17 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
         I(VDD, VSS) <+ idd * bias_level;
 
         // MASTER TUNING LOOP
+        // Vx = VCM / 5 across the replica quad, and VC2 = VCM + Vx + Vgs
+        vx = 0.2 * `magnitude(vcm, 1e-3);
         conductance = bias_level * `ramp((V(VTUNE, VSS) - v0) / (rt * vx), 1e-8);
-        vc1 = vc2 + (conductance - g_zero) / kq;
-        vpre = vc2 - preset;
+        vc2_now = vc2 + 1.2 * (vcm - vcm_tune);
+        vc1 = vc2_now + (conductance - g_zero) / kq;
+        vpre = vc2_now - preset;
 
         // QUADS
         v_soft = 1.0 / sqrt(3.0 * a3);
-        // each device conducts K (VG - VCM - Vt), so g2 follows VC2 from the bench's gate level
-        g2 = `ramp(0.5 * (g_sum - 0.1 * kq - g_zero) + kq * (vc2 - vg_bench), 1e-9);
+        // each device conducts K (VG - VS - Vt), so g2 follows VC2 - VCM from the bench's levels
+        g2 = `ramp(0.5 * (g_sum - 0.1 * kq - g_zero) + kq * (vc2_now - vcm - vg_bench + vs_bench), 1e-9);
         g1 = g2 + conductance;
         g4 = kq * (vc1 - V(vg4, VSS)) + g_zero;
         g2_r4 = `ramp(g1 - g4, 1e-9);
@@ -201,8 +205,8 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
         I(vg4, VSS) <+ `G_FORCE * (1.0 - endly) * (V(vg4, VSS) - vpre);
         // clamps: G4 never changes sign and never runs far above G
         low = vpre - clamp_low;
-        high = vc2 + clamp_high * (vc1 - vc2);
-        I(integ, VSS) <+ `G_FORCE * (`ramp(V(integ, VSS) - high, 2e-3) - `ramp(low - V(integ, VSS), 2e-3));
+        high = vc2_now + clamp_high * (vc1 - vc2_now);
+        I(integ, VSS) <+ `G_FORCE * (`ramp(V(integ, VSS) - high, 1e-4) - `ramp(low - V(integ, VSS), 1e-4));
 
         // OUTPUT BUFFERS
         I(OUTI, VMID) <+ (V(OUTI, VMID) - buffer_gain * V(v1p, v1n) * bias_level) / r_buffer;
