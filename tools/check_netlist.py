@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Check that xschem's netlist of a cell has the source's ports, in order, and every device of it."""
+"""Check that xschem's netlist of a cell has the source's ports, in order, and every device of it.
+
+A drawn cell's schematic is its own source, so its netlist is only checked against the pin order
+of its symbol (cells/NAME.sym).
+"""
 
 import re
 import sys
@@ -13,7 +17,22 @@ def cell(text):
     return header, devices
 
 
+def symbol_pins(text):
+    return re.findall(r"(?m)^B 5 \S+ \S+ \S+ \S+ \{[^}]*\bname=(\S+)", text)
+
+
+def check_ports(symbol, netlist):
+    want = symbol_pins(open(symbol).read())
+    have_header, _ = cell(open(netlist).read())
+    have = have_header[2:] if have_header else None
+    if have != want:
+        sys.exit(f"{netlist}: ports {have} differ from the pins of {symbol}: {want}")
+
+
 def main(source, netlist):
+    if source.endswith(".sym"):
+        check_ports(source, netlist)
+        return
     want_header, want = cell(open(source).read())
     have_header, have = cell(open(netlist).read())
     problems = []
