@@ -183,6 +183,7 @@ proc block {rows pins} {
             switch [lindex $e 0] {
                 m {
                     lassign $e - name type w l nf d gn s b
+                    if {[llength $e] > 10} { error "$name: draw a device of several units through alt" }
                     set wf [expr {double($w) / $nf}]
                     for {set i 1} {$i <= $nf} {incr i} {
                         set res [finger ${name}_$i $type $wf $l $x $y0 $d $gn $s $b]
@@ -290,16 +291,31 @@ proc block {rows pins} {
 }
 
 # Fingers of several MOS entries in turn (A1 B1 A2 B2 ...), for interdigitated pairs and mirrors.
-# Each entry is {m NAME TYPE W L NF D G S B}; every finger keeps W/NF of its own entry.
+# Each entry is {m NAME TYPE W L NF D G S B ?MULT?}; every finger keeps W/NF of its own entry.
+# An entry of MULT parallel units (mult in the schematic) is drawn as units NAME1, NAME2, ...,
+# each of NF fingers, taking turns with the units of the other entries.
 proc alt {args} {
     set out {}
     set most 0
-    foreach e $args { if {[lindex $e 5] > $most} { set most [lindex $e 5] } }
+    set units 1
+    foreach e $args {
+        if {[lindex $e 5] > $most} { set most [lindex $e 5] }
+        if {[llength $e] > 10 && [lindex $e 10] > $units} { set units [lindex $e 10] }
+    }
     for {set i 1} {$i <= $most} {incr i} {
-        foreach e $args {
-            lassign $e kind name type w l nf d gn s b
-            if {$i <= $nf} {
-                lappend out [list m ${name}_$i $type [expr {double($w) / $nf}] $l 1 $d $gn $s $b]
+        for {set u 1} {$u <= $units} {incr u} {
+            foreach e $args {
+                lassign $e kind name type w l nf d gn s b mult
+                if {$mult eq ""} {
+                    if {$u > 1} { continue }
+                    set unit $name
+                } else {
+                    if {$u > $mult} { continue }
+                    set unit $name$u
+                }
+                if {$i <= $nf} {
+                    lappend out [list m ${unit}_$i $type [expr {double($w) / $nf}] $l 1 $d $gn $s $b]
+                }
             }
         }
     }
