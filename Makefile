@@ -1,6 +1,8 @@
 # Roscoa build, simulation and sign-off
 
-CELLS     := doccii cmfb quad quadin vcm tune agc outbuf bias servo
+DRAWN     := doccii cmfb quad
+TYPED     := quadin vcm tune agc outbuf bias servo
+CELLS     := $(DRAWN) $(TYPED)
 CONFIGS   := $(wildcard signoff/*.toml)
 BUILD     := build
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
@@ -16,15 +18,16 @@ XSCHEMRC    := $(BUILD)/xschemrc
 all: netlist
 
 # SCHEMATICS
-# cells/*.sch and *.sym are typed out from cells/*.cir by tools/cir2sch.py and committed
+# The drawn cells' schematics are their sources. The typed-out cells' .sch and .sym are written
+# from cells/*.cir by tools/cir2sch.py and committed.
 schematics:
-	$(PYTHON) tools/cir2sch.py $(CELLS:%=cells/%.cir)
+	$(PYTHON) tools/cir2sch.py $(TYPED:%=cells/%.cir)
 
 check-schematics:
 	rm -rf $(BUILD)/schcheck && mkdir -p $(BUILD)/schcheck
-	cp $(CELLS:%=cells/%.cir) $(BUILD)/schcheck/
-	$(PYTHON) tools/cir2sch.py $(CELLS:%=$(BUILD)/schcheck/%.cir)
-	for cell in $(CELLS); do \
+	cp $(TYPED:%=cells/%.cir) $(DRAWN:%=cells/%.sym) $(BUILD)/schcheck/
+	$(PYTHON) tools/cir2sch.py $(TYPED:%=$(BUILD)/schcheck/%.cir)
+	for cell in $(TYPED); do \
 	  cmp -s cells/$$cell.sch $(BUILD)/schcheck/$$cell.sch && cmp -s cells/$$cell.sym $(BUILD)/schcheck/$$cell.sym \
 	  || { echo "cells/$$cell.sch or .sym is stale: run make schematics"; exit 1; }; done
 
@@ -37,7 +40,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/%.sym $(XSCHEMRC)
 	mkdir -p $(BUILD)/netlist
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/$(BUILD)/netlist -N $*.spice cells/$*.sch > $(BUILD)/netlist/$*.log 2>&1
-	$(PYTHON) tools/check_netlist.py cells/$*.cir $@
+	$(PYTHON) tools/check_netlist.py $(or $(wildcard cells/$*.cir),cells/$*.sym) $@
 
 # the SPICE levels and benches include every leaf netlist through this one file
 $(BUILD)/netlist/cells.spice: $(NETLISTS)

@@ -1,8 +1,8 @@
 COA block bench: current gain, loop margin, output current, offset, supply and distortion
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include "../cells/doccii.cir"
-.include "../cells/cmfb.cir"
-.include "../cells/quad.cir"
+.include "../build/netlist/doccii.spice"
+.include "../build/netlist/cmfb.spice"
+.include "../build/netlist/quad.spice"
 .include "../spice/coa.spice"
 .param vdd=1.8
 

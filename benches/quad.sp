@@ -1,6 +1,6 @@
 * quad: conductance against VG1 - VG2, and distortion at 75 mV a side
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include "../cells/quad.cir"
+.include "../build/netlist/quad.spice"
 .param vdd=1.8
 .param vcm=0.5 vc2=1.3 dv=0.1 swing=0.075
 

@@ -1,6 +1,6 @@
 tune and vcm block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include "../cells/quad.cir"
+.include "../build/netlist/quad.spice"
 .include "../cells/tune.cir"
 .include "../cells/vcm.cir"
 .param vdd=1.8

@@ -1,4 +1,4 @@
-# cmfb: the COA's common-mode loop and its YB replica (cells/cmfb.cir), drawn by layout/draw.tcl.
+# cmfb: the COA's common-mode loop and its YB replica (cells/cmfb.sch), drawn by layout/draw.tcl.
 # Three rows: the PMOS sources and pairs, the NMOS sinks and mirrors, then the sense divider and
 # the capacitors. The two injection sources and the two sinks sit side by side, finger for finger
 # in turn, so both outputs see the same gradients.

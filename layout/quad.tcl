@@ -1,4 +1,4 @@
-# quad and quadin: the MOS resistor quads (cells/quad.cir, cells/quadin.cir), drawn by
+# quad and quadin: the MOS resistor quads (cells/quad.sch, cells/quadin.cir), drawn by
 # layout/draw.tcl. Each is a 2 x 2 common centroid: the G1 pair (M1, M2) on one diagonal and the
 # cross-coupled G2 pair (M3, M4) on the other, so a linear gradient moves G1 and G2 alike and
 # cancels in P - N. A dummy of the same size closes each end of both rows; its gate, source and

@@ -154,16 +154,20 @@ capacitors were resized) and runs about four times faster.
 
 ## Blocks
 
-Leaf cells are described in `cells/NAME.cir` and typed out as xschem schematics and symbols
-(`cells/NAME.sch`, `cells/NAME.sym`) by `tools/cir2sch.py`; the build netlists the schematics with
-xschem and checks the netlist against the description. The levels above are SPICE in `spice/`.
+The conveyor, the common-mode loop and the resistor quad (doccii, cmfb and quad) are drawn by
+hand in xschem, and their schematics `cells/NAME.sch` are their sources. Parallel units of one kit
+device are one instance there with `mult`, which the kit's symbols write as both `mult` and `m`.
+The other leaf cells are described in `cells/NAME.cir` and typed out as xschem schematics and
+symbols by `tools/cir2sch.py`. The build netlists every schematic with xschem into
+`build/netlist/NAME.spice`, and checks a typed-out cell against its description and a drawn
+cell's ports against the pin order of its symbol. The levels above are SPICE in `spice/`.
 
 | block | file | ports | function |
 |---|---|---|---|
-| doccii | cells/doccii.cir | VDD VSS Y X ZP ZN XREF YREF IB | dual-output CCII with two matched followers (Y to X, YREF to XREF); ZP and ZN are mirror images, each the copy of one follower sourced against the other sunk |
-| cmfb | cells/cmfb.cir | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM with a loop fast at 2f (REF is the sensed common mode); a replica loop sets the conveyors' Y reference (YB) |
+| doccii | cells/doccii.sch | VDD VSS Y X ZP ZN XREF YREF IB | dual-output CCII with two matched followers (Y to X, YREF to XREF); ZP and ZN are mirror images, each the copy of one follower sourced against the other sunk |
+| cmfb | cells/cmfb.sch | VDD VSS OP ON VCM YB REF IB | holds a COA's output common mode at VCM with a loop fast at 2f (REF is the sensed common mode); a replica loop sets the conveyors' Y reference (YB) |
 | coa | spice/coa.spice | VDD VSS P N OP ON VCM IB1 IB2 IB3 IB4 TRIM RST | two input conveyors, an output conveyor pair against YB, compensation at the gain node, a cmfb; TRIM moves the N input for the core servo, RST empties the trim while EN is low |
-| quad | cells/quad.cir | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
+| quad | cells/quad.sch | AP AN P N G1 G2 VSS | four nfet_01v8_lvt W/L 2/4 in triode, cross-coupled |
 | quadin | cells/quadin.cir | AP AN P N G1 G2 VSS | R1, the quad at 9/8 of the width (W/L 2.25/4), with C2a at 9/8 of C2b a gain of 9/8 for the all-pass section |
 | servo | cells/servo.cir | VDD VSS V1P V1N V2P V2N TRIM1 TRIM2 ENDLY IB | slow differential servo of the core: V1 trims COA2's input, V2 trims COA1's input; until ENDLY, faster hold pairs null each COA against its own output |
 | core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIM columns of 10 um units (8, C2a 9), 11.4 kohm phase lead in series with C4, offset servo, 3 kohm hold of both pairs until the delayed enable, start-up kick; drawn in layout/core.tcl |
