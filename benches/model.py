@@ -19,7 +19,7 @@ PROBLEMS = (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op(?! started| fi
             r"simulation\(s\) aborted", r"timestep too small")
 
 # Frequency comparison: the same bench, the same runs and the same window for transistors and model
-RUNS = ((0.4, 90e-6), (1.0, 60e-6), (1.6, 65e-6))  # VTUNE (V), stop (s)
+RUNS = ((0.4, 80e-6), (1.0, 55e-6), (1.6, 60e-6))  # VTUNE (V), stop (s)
 CYCLES = 5
 AC_BAND = (0.3e6, 2.0e6)  # Hz, where the COA's gain is fitted
 
@@ -175,8 +175,8 @@ def shape(frequencies, parameters):
     return a0 / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / pole))
 
 
-# Transient op straight away: the gmin and source stepping of the coa bench's operating point
-# fail at every corner and take a third of its time
+# The operating point by a transient straight away, where the coa bench's own runs end up after
+# its gmin and source stepping have failed: a third of the time
 COA_CONTROL = """.option optran=0 0 0 100n 10u 0
 .control
 ac lin 18 {low} {high}

@@ -64,6 +64,7 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     electrical cm;                      // VCM
     electrical delay, bias;             // delayed enable, bias tree
     electrical peak, vg4, integ;        // envelope, lower gate of R4, loop integrator
+    electrical trim1, trim2;            // offset servo, the trim in series with each COA's N input
 
     // TUNING LAW
     parameter real v0 = -0.08;          // V, G = (VTUNE - V0) / (Rt Vx)
@@ -110,6 +111,7 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     parameter real c_v2_p1 = 0.0;       // F, from V2P to N1 and from V2N to P1, beside R1
     parameter real r_hold = 3e3;        // ohm, across each core pair until the delayed enable
     parameter real q_kick = 110e-15;    // C, into P1 at the delayed enable
+    parameter real servo_rate = 1e3;    // 1/s, trim slew per volt of core offset
     // AMPLITUDE LOOP
     parameter real set_gain = 1.0;      // regulated peak of the larger output over VSET - VMID
     parameter real gm_ota = 1e-6;       // S
@@ -184,6 +186,14 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
         // COAS
         `coa(p1, n1, v1p, v1n, gain1, lag1, a0_1, gbw_1, pole_1, r_in_1, g_out_1, c_out_1, i_max_1)
         `coa(p2, n2, v2p, v2n, gain2, lag2, a0_2, gbw_2, pole_2, r_in_2, g_out_2, c_out_2, i_max_2)
+
+        // OFFSET SERVO
+        // V1 trims COA2's input and V2 trims COA1's input; each trim is a voltage in series with
+        // the N input, which the conveyor turns into a current through its input resistance
+        I(trim1, VSS) <+ `C_NODE * (ddt(V(trim1, VSS)) - servo_rate * V(v2p, v2n) * endly);
+        I(trim2, VSS) <+ `C_NODE * (ddt(V(trim2, VSS)) - servo_rate * V(v1p, v1n) * endly);
+        I(cm, n1) <+ V(trim1, VSS) / r_in_1;
+        I(cm, n2) <+ V(trim2, VSS) / r_in_2;
 
         // HOLD AND KICK
         // each pair is shorted until the delayed enable, whose edge kicks the all-pass input
