@@ -377,8 +377,7 @@ def add_capacitor(values, ends, value):
             values[SHUNT[first if first in POSITIVE else second]] += 2 * value
             return
         for (one, other), name in ACROSS.items():
-            for a, b, sign in ((first, second, 1), (second, first, 1),
-                               (TWIN[first], TWIN[second], 1), (TWIN[second], TWIN[first], 1)):
+            for a, b in ((first, second), (second, first), (TWIN[first], TWIN[second]), (TWIN[second], TWIN[first])):
                 if (a, b) == (one, other):
                     values[name] += value / 2
                     return

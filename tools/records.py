@@ -22,7 +22,7 @@ from model import OSDI, block_deck  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
 TUNING = [round(0.40 + 0.05 * step, 2) for step in range(25)]
-TUNING_STOP = 90e-6  # s, the model bench's longest run
+TUNING_STOP = 80e-6  # s, as the model bench's longest run
 SPECTRA = [0.4, 1.0, 1.6]
 SETTLE = 100e-6  # s, before the spectrum's window
 WINDOW = 2e-3  # s
