@@ -89,6 +89,11 @@ def block_deck(path, preamble, control=None):
         keyword = words[0].lower() if words else ""
         if keyword == ".lib":
             continue
+        if keyword == ".param":
+            # the supply is the corner's, from the header
+            line = re.sub(r"(?i)\bvdd\s*=\s*\S+", "", line)
+            if not line.split()[1:]:
+                continue
         if keyword == ".include":
             target = os.path.normpath(os.path.join(ROOT, "benches", words[1].strip("\"'")))
             if os.path.relpath(target, ROOT).startswith("spice" + os.sep) and not defines_cell(target):
