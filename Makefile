@@ -86,11 +86,12 @@ layout-png: $(BUILD)/layout/core.gds
 	$(PYTHON_KLAYOUT) tools/plot_layout.py $< doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # SIMULATION
-# the osc bench at tt through the sign-off tool's designing command, then the datasheet plot
+# the osc bench at tt through the sign-off tool's designing command, then the datasheet plots
 sim: netlist
 	signoff sim signoff/roscoa.toml osc --corner tt || true
 	$(PYTHON) tools/plot_osc.py $(BUILD)/signoff/roscoa.sim.osc/spec/osc/tt/mid.txt doc/osc_tt.png \
-	  "osc bench, tt, VTUNE = 1.0 V, extracted core (make sim)"
+	  "osc bench, tt, VTUNE = 1.0 V, extracted core (make sim)" doc/startup_tt.png \
+	  "Start-up from EN, osc bench, tt, VTUNE = 1.0 V, extracted core (make sim)"
 
 # CROSSINGS
 # Each block bench once at the crossings that the specification's ranges allow, outside CI:

@@ -184,6 +184,8 @@ def shape(frequencies, parameters):
 # its gmin and source stepping have failed: a third of the time
 COA_CONTROL = """.option optran=0 0 0 100n 10u 0
 .control
+op
+{followers}
 ac lin 18 {low} {high}
 let a = (i(vmpa) - i(vmna)) / 4
 let yload = (i(vmpa) - i(vmna)) / (v(opa) - v(ona))
@@ -204,6 +206,26 @@ print g_out c_out
 .endc
 .end
 """
+
+# The supply current at the operating point, and the smallest of the output stage's four limits
+# with the outputs at the swing ends, as the coa bench reads them
+COA_DC_CONTROL = """.option optran=0 0 0 100n 10u 0
+.control
+op
+let idd_ua = -i(vdda) * 1e6
+print idd_ua
+dc IDC -4u 4u 8u
+let iop = i(vopc) * 1e6
+let ion = i(vonc) * 1e6
+let op_source = vecmax(iop)
+let op_sink = -vecmin(iop)
+let on_source = vecmax(ion)
+let on_sink = -vecmin(ion)
+print op_source op_sink on_source on_sink
+.endc
+.end
+"""
+
 
 OUTBUF_CONTROL = """.control
 alter CP = 1e-18
@@ -235,11 +257,12 @@ def read_columns(path, count):
     return data
 
 
-def coa_fit(folder, preamble, number_, drawn):
+def coa_fit(folder, preamble, number_, drawn, followers):
     """The COA's gain, input resistance and output admittance from the coa bench's gain section,
-    with the COA as drawn where the core is."""
+    with the COA as drawn where the core is, and the transconductance of its input followers."""
     name = f"coa{number_}"
-    control = COA_CONTROL.format(low=AC_BAND[0], high=AC_BAND[1], name=name)
+    control = COA_CONTROL.format(low=AC_BAND[0], high=AC_BAND[1], name=name,
+                                 followers=follower_lines("xa", followers))
     text = block_deck("benches/coa.sp", preamble, control)
     if drawn is not None:
         text, count = re.subn(r"(?im)^(XA\s.*\s)coa\s*$", rf"\1coa_drawn{number_}", text)
@@ -251,7 +274,7 @@ def coa_fit(folder, preamble, number_, drawn):
     frequencies = data[:, 0]
     gains = data[:, 1] + 1j * data[:, 3]
     loads = data[:, 5] + 1j * data[:, 7]
-    figures = printed(log, ["r_in", "g_out", "c_out"])
+    figures = printed(log, ["r_in", "g_out", "c_out"] + [f"gm_{index}" for index in range(len(followers))])
     # The bench reads the current that reaches the load, and the model's COA carries its own
     # output admittance: the fit takes the current into a short.
     output = figures["g_out"] + 2j * math.pi * frequencies * figures["c_out"]
@@ -319,6 +342,25 @@ def drawn_coa(core, number_):
                 words[index] = "VSS"
         lines.append(" ".join(words))
     return [f".subckt coa_drawn{number_} {' '.join(ports)}"] + lines + [".ends"]
+
+
+def input_followers(core, number_):
+    """The extracted devices that follow Y onto each input of one COA (XMX of its two input
+    conveyors), as (name, model); none for a schematic core."""
+    spec = COAS[number_]
+    found = []
+    for conveyor, net in zip(spec["prefixes"][1:3], spec["nets"][2:4]):
+        for line in core["body"]:
+            words, _ = split_line(line)
+            if line[0] in "Xx" and len(words) == 6 and words[2] == conveyor + "B" and \
+                    {words[1], words[3]} == {net, conveyor + "D"}:
+                found.append((words[0].lower(), words[5].lower()))
+    return found
+
+
+def follower_lines(path, followers):
+    return "\n".join(f"let gm_{index} = @m.{path}.{name}.m{model}[gm]\nprint gm_{index}"
+                     for index, (name, model) in enumerate(followers))
 
 
 def passives(core, folder, preamble):
@@ -423,15 +465,19 @@ def ip_deck(preamble, model_line=None):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def ip_vcm_ratio(folder, preamble):
-    """VCM over VMID in the whole IP, enabled, at its operating point: the bias cell's supply
-    monitor returns its current through VCM, which the tune bench does not load."""
+def ip_operating_point(folder, preamble, followers):
+    """VCM over VMID and the input followers' transconductance in the whole IP, enabled, at its
+    operating point. The bias cell's supply monitor returns its current through VCM, which the
+    tune bench does not load, and the coa bench's loop holds the inputs at another level than
+    the running core does."""
     text = block_deck("benches/osc.sp", preamble, ".control\nop\nlet vcm_ratio = v(xip.vcm) / v(vmid)\n"
-                                                   "print vcm_ratio\n.endc\n.end\n")
+                                                   "print vcm_ratio\n" + follower_lines("xip.xcore", followers)
+                                                   + "\n.endc\n.end\n")
     text, count = re.subn(r"(?im)^(VEN\s+\S+\s+\S+)\s.*$", r"\1 dc {vdd}", text)
     if count != 1:
         raise BenchError("the osc bench has no single enable source VEN")
-    return printed(run_ngspice(text, folder, "vcm", PROBLEMS), ["vcm_ratio"])["vcm_ratio"]
+    return printed(run_ngspice(text, folder, "ip_op", PROBLEMS),
+                   ["vcm_ratio"] + [f"gm_{index}" for index in range(len(followers))])
 
 
 def frequencies(folder, label, deck):
@@ -493,7 +539,19 @@ def main():
     agc_figures = printed(run_ngspice(block_deck("benches/agc.sp", preamble), folder, "agc", PROBLEMS),
                           ["amp_mv", "pm_deg", "f_cross_khz", "idd_ua"])
     agc = agc_fit(agc_figures)
-    coas = {index: coa_fit(folder, preamble, index, drawn_coa(core, index)) for index in COAS}
+    coa_dc = printed(run_ngspice(block_deck("benches/coa.sp", preamble, COA_DC_CONTROL), folder, "coa_dc", PROBLEMS),
+                     ["idd_ua", "op_source", "op_sink", "on_source", "on_sink"])
+    coa_dc["ipk_ua"] = min(coa_dc[name] for name in ("op_source", "op_sink", "on_source", "on_sink"))
+    followers = {index: input_followers(core, index) for index in COAS}
+    coas = {index: coa_fit(folder, preamble, index, drawn_coa(core, index), followers[index]) for index in COAS}
+    operating = ip_operating_point(folder, preamble, followers[1] + followers[2])
+    # Each COA input is its follower's gm in parallel with the rest of the X node, which the bench's
+    # resistance gives; the follower's gm is the core's, at the core's operating point.
+    for index, coa in coas.items():
+        offset = 0 if index == 1 else len(followers[1])
+        shift = [operating[f"gm_{offset + number_}"] - coa[f"gm_{number_}"] for number_ in range(len(followers[index]))]
+        coa["r_in_core"] = 1 / (1 / coa["r_in"] + (sum(shift) / len(shift) if shift else 0.0))
+        coa["i_max"] = coa_dc["ipk_ua"] * 1e-6
     core_values = passives(core, folder, preamble)
     buffer = outbuf_fit(folder, preamble)
     for name in ("c_v1", "c_v2"):
@@ -501,18 +559,16 @@ def main():
 
     parameters.update({key: quad[key] for key in ("kq", "g_zero", "a3", "g_sum", "c_quad")})
     parameters.update({key: tune[key] for key in ("v0", "rt", "vc2", "preset", "vcm_tune")})
-    parameters["vcm_ratio"] = ip_vcm_ratio(folder, preamble)
+    parameters["vcm_ratio"] = operating["vcm_ratio"]
     parameters.update({key: agc[key] for key in ("set_gain", "r_zero", "gm_ota", "c_int")})
     parameters["i_ota"] = 0.1 * agc["gm_ota"]
     for index, coa in coas.items():
-        for key in ("a0", "gbw", "pole", "r_in", "g_out", "c_out"):
+        for key in ("a0", "gbw", "pole", "g_out", "c_out", "i_max"):
             parameters[f"{key}_{index}"] = coa[key]
+        parameters[f"r_in_{index}"] = coa["r_in_core"]
     parameters.update(core_values)
     parameters["buffer_gain"] = buffer["buffer_gain"]
-    coa_idd = printed(run_ngspice(block_deck("benches/coa.sp", preamble, ".option optran=0 0 0 100n 10u 0\n.control\nop\nlet idd_ua = -i(vdda) * 1e6\n"
-                                                                           "print idd_ua\n.endc\n.end\n"),
-                                  folder, "coa_supply", PROBLEMS), ["idd_ua"])["idd_ua"]
-    parameters["idd"] = (2 * coa_idd + tune_figures["idd_ua"] + agc_figures["idd_ua"]) * 1e-6 + IDD_REST
+    parameters["idd"] = (2 * coa_dc["idd_ua"] + tune_figures["idd_ua"] + agc_figures["idd_ua"]) * 1e-6 + IDD_REST
 
     # COMPARE
     transistors = frequencies(folder, "transistors", ip_deck(preamble))
@@ -528,7 +584,9 @@ def main():
         lines += [f"fit_coa{index}_gain_db = {coa['gain_db']:.6g}", f"fit_coa{index}_a0 = {coa['a0']:.6g}",
                   f"fit_coa{index}_gbw_mhz = {coa['gbw'] / 1e6:.6g}", f"fit_coa{index}_pole_mhz = {coa['pole'] / 1e6:.6g}",
                   f"fit_coa{index}_error_pct = {coa['fit_error_pct']:.6g}",
-                  f"fit_coa{index}_rin_kohm = {coa['r_in'] / 1e3:.6g}",
+                  f"fit_coa{index}_rin_kohm = {coa['r_in_core'] / 1e3:.6g}",
+                  f"fit_coa{index}_rin_bench_kohm = {coa['r_in'] / 1e3:.6g}",
+                  f"fit_coa{index}_imax_ua = {coa['i_max'] * 1e6:.6g}",
                   f"fit_coa{index}_gout_us = {coa['g_out'] * 1e6:.6g}", f"fit_coa{index}_cout_ff = {coa['c_out'] * 1e15:.6g}"]
     lines += [f"fit_kq_us_per_v = {quad['kq'] * 1e6:.6g}", f"fit_g_zero_us = {quad['g_zero'] * 1e6:.6g}",
               f"fit_g_sum_us = {quad['g_sum'] * 1e6:.6g}", f"fit_a3_per_v2 = {quad['a3']:.6g}",

@@ -2,6 +2,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// an output stage that stays linear to near its limit m, then flattens: x / (1 + (x/m)^6)^(1/6)
+`define limit(x, m) ((x) / pow(1.0 + pow(((x) / (m)) * ((x) / (m)), 3.0), 1.0 / 6.0))
+
 // smooth max(x, 0), step and magnitude, each of width w
 `define ramp(x, w) (0.5 * ((x) + sqrt((x) * (x) + (w) * (w))))
 `define step(x, w) (0.5 * (1.0 + tanh((x) / (w))))
@@ -25,7 +28,7 @@
 
 // one COA: the inputs P and N are conveyor X nodes of resistance r_in to VCM; their difference
 // current is integrated on the gain node (DC gain a0, pole gbw / a0), lagged by a second pole,
-// and copied into OP and out of ON up to the output stage's current; each output has its own
+// and copied into OP and out of ON up to the output stage's current limit; each output has its own
 // admittance, and a common-mode loop
 // holds OP + ON at 2 VCM
 `define coa(p, n, op, on, gain, lag, a0, gbw, pole, r_in, g_out, c_out, i_max) \
@@ -34,9 +37,9 @@
     I(gain, VSS) <+ `C_NODE * (ddt(V(gain, VSS)) + `M_TWO_PI * (gbw) / (a0) * V(gain, VSS)) \
                     - (V(p, cm) - V(n, cm)) / (r_in); \
     I(lag, VSS) <+ `C_NODE * (`M_TWO_PI * (pole) * (V(lag, VSS) - V(gain, VSS)) + ddt(V(lag, VSS))); \
-    I(op, cm) <+ -(i_max) * tanh(`C_NODE * `M_TWO_PI * (gbw) * V(lag, VSS) / (i_max)) * bias_level \
+    I(op, cm) <+ -`limit(`C_NODE * `M_TWO_PI * (gbw) * V(lag, VSS), i_max) * bias_level \
                  + (g_out) * V(op, cm) + (c_out) * ddt(V(op, cm)) + `G_COMMON * (V(op, cm) + V(on, cm)); \
-    I(on, cm) <+ (i_max) * tanh(`C_NODE * `M_TWO_PI * (gbw) * V(lag, VSS) / (i_max)) * bias_level \
+    I(on, cm) <+ `limit(`C_NODE * `M_TWO_PI * (gbw) * V(lag, VSS), i_max) * bias_level \
                  + (g_out) * V(on, cm) + (c_out) * ddt(V(on, cm)) + `G_COMMON * (V(op, cm) + V(on, cm));
 
 // a capacitor from each node of a pair to VCM, and a pair of capacitors between two pairs

@@ -46,5 +46,23 @@ def main(record, picture, title):
     figure.savefig(picture, dpi=80)
 
 
+def startup(record, picture, title):
+    """OUTI and OUTQ from the EN edge, over the first 60 us."""
+    time, inphase, quadrature = sine.read(record)
+    keep = time <= 60e-6
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    axes.plot(1e6 * time[keep], 1e3 * inphase[keep], label="OUTI - VMID", linewidth=0.6)
+    axes.plot(1e6 * time[keep], 1e3 * quadrature[keep], label="OUTQ - VMID", linewidth=0.6)
+    axes.set_xlabel("time (us), EN rises at 1 us")
+    axes.set_ylabel("mV")
+    axes.legend(loc="upper right")
+    axes.grid(True)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=80)
+
+
 if __name__ == "__main__":
     main(*sys.argv[1:4])
+    if len(sys.argv) > 5:
+        startup(sys.argv[1], sys.argv[4], sys.argv[5])
