@@ -114,7 +114,7 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     parameter real c_v2_p1 = 0.0;       // F, from V2P to N1 and from V2N to P1, beside R1
     parameter real r_hold = 3e3;        // ohm, across each core pair until the delayed enable
     parameter real q_kick = 110e-15;    // C, into P1 at the delayed enable
-    parameter real servo_rate = 1e3;    // 1/s, trim slew per volt of core offset
+    parameter real servo_rate = 100;    // 1/s, trim slew per volt of core offset, slow enough to leave f alone
     // AMPLITUDE LOOP
     parameter real set_gain = 1.0;      // regulated peak of the larger output over VSET - VMID
     parameter real gm_ota = 1e-6;       // S
@@ -194,7 +194,7 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
         // V1 trims COA2's input and V2 trims COA1's input; each trim is a voltage in series with
         // the N input, which the conveyor turns into a current through its input resistance
         I(trim1, VSS) <+ `C_NODE * (ddt(V(trim1, VSS)) - servo_rate * V(v2p, v2n) * endly);
-        I(trim2, VSS) <+ `C_NODE * (ddt(V(trim2, VSS)) - servo_rate * V(v1p, v1n) * endly);
+        I(trim2, VSS) <+ `C_NODE * (ddt(V(trim2, VSS)) + servo_rate * V(v1p, v1n) * endly);
         I(cm, n1) <+ V(trim1, VSS) / r_in_1;
         I(cm, n2) <+ V(trim2, VSS) / r_in_2;
 

@@ -32,7 +32,7 @@ CYCLES = 5
 
 def fitted(folder, corner):
     """The model card and the header that the model bench wrote at the corner."""
-    run = os.path.join(folder, f"fit_{corner}", "spec", "model", corner)
+    run = os.path.abspath(os.path.join(folder, f"fit_{corner}", "spec", "model", corner))
     card, header, netlist = (os.path.join(run, name) for name in ("model.cir", "header.spice", "cells.spice"))
     for path in (card, header, netlist):
         if not os.path.isfile(path):
@@ -158,7 +158,11 @@ def spectra(folder, out):
             continue
         keep = time >= stop - WINDOW
         uniform = numpy.arange(time[keep][0], time[keep][-1], SAMPLE)
-        figures = sine.measure_pair(time, inphase, quadrature, CYCLES)
+        try:
+            figures = sine.measure_pair(time, inphase, quadrature, CYCLES)
+        except sine.BadRecord as error:
+            rows.append(dict(row, note=f"no figure: {error}"))
+            continue
         for name, signal in (("outi", inphase), ("outq", quadrature)):
             frequency, magnitude = spectrum(uniform, numpy.interp(uniform, time, signal))
             found = spur_figures(frequency, magnitude, figures["f_hz"])
