@@ -222,7 +222,8 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
         I(integ, VSS) <+ `G_FORCE * (`ramp(V(integ, VSS) - high, 1e-4) - `ramp(low - V(integ, VSS), 1e-4));
 
         // OUTPUT BUFFERS
-        I(OUTI, VMID) <+ (V(OUTI, VMID) - buffer_gain * V(v1p, v1n) * bias_level) / r_buffer;
-        I(OUTQ, VMID) <+ (V(OUTQ, VMID) - buffer_gain * V(v2p, v2n) * bias_level) / r_buffer;
+        // their load current comes from the supply: VMID only sees gates
+        I(OUTI, VSS) <+ (V(OUTI, VMID) - buffer_gain * V(v1p, v1n) * bias_level) / r_buffer;
+        I(OUTQ, VSS) <+ (V(OUTQ, VMID) - buffer_gain * V(v2p, v2n) * bias_level) / r_buffer;
     end
 endmodule
