@@ -122,8 +122,8 @@ def spectrum(time, signal):
 
 
 def spur_figures(frequency, magnitude, fundamental):
-    """THD over harmonics 2 to 9 and the largest component outside the fundamental, each read
-    as the peak within 6 bins of its place."""
+    """THD over harmonics 2 to 9 and the largest component other than the fundamental up to the
+    ninth harmonic, each read as the peak within 6 bins of its place."""
     bin_width = frequency[1] - frequency[0]
 
     def peak(at):
@@ -137,6 +137,8 @@ def spur_figures(frequency, magnitude, fundamental):
     centre = int(round(fundamental / bin_width))
     outside[max(centre - 12, 0):centre + 13] = 0
     outside[:12] = 0
+    # above the ninth harmonic lie only the transient's own steps (20 ns, so near 50 MHz)
+    outside[frequency > 9.5 * fundamental] = 0
     spur = int(numpy.argmax(outside))
     return {"thd_pct": 100 * math.sqrt(sum(h ** 2 for h in harmonics)) / carrier,
             "spur_dbc": 20 * math.log10(outside[spur] / carrier), "spur_mhz": frequency[spur] / 1e6}
