@@ -448,7 +448,7 @@ def add_capacitor(values, ends, value):
 # The osc bench's circuit, with its control block replaced by three short runs; the model runs in
 # the same circuit with the IP's instance replaced by the Verilog-A device.
 
-def ip_deck(preamble, model_line=None):
+def ip_deck(preamble, model_line=None, runs=RUNS):
     text = block_deck("benches/osc.sp", preamble, "")
     if model_line is not None:
         text, count = re.subn(r"(?im)^XIP\s+(.*)\sroscoa\s*$", r"NIP \1 roscoa_model", text)
@@ -458,10 +458,10 @@ def ip_deck(preamble, model_line=None):
     lines = [text, ".control", "set wr_singlescale", "set wr_vecnames", "save v(outi) v(outq) v(vmid)"]
     if model_line is not None:
         lines.insert(2, f"pre_osdi {OSDI}")
-    for vtune, stop in RUNS:
+    for vtune, stop in runs:
         lines += [f"alterparam vtune={vtune}", "reset", f"tran 5n {stop:g} 0 20n",
                   "linearize v(outi) v(outq) v(vmid)", "let di = v(outi) - v(vmid)", "let dq = v(outq) - v(vmid)",
-                  f"wrdata {{label}}_{vtune:.1f}.txt di dq", "destroy all"]
+                  f"wrdata {{label}}_{vtune:.2f}.txt di dq", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -482,13 +482,13 @@ def ip_operating_point(folder, preamble, followers):
 
 def frequencies(folder, label, deck):
     for vtune, _ in RUNS:
-        stale = os.path.join(folder, f"{label}_{vtune:.1f}.txt")
+        stale = os.path.join(folder, f"{label}_{vtune:.2f}.txt")
         if os.path.exists(stale):
             os.remove(stale)
     run_ngspice(deck.replace("{label}", label), folder, label, PROBLEMS)
     found = {}
     for vtune, stop in RUNS:
-        record = os.path.join(folder, f"{label}_{vtune:.1f}.txt")
+        record = os.path.join(folder, f"{label}_{vtune:.2f}.txt")
         try:
             time, inphase, quadrature = sine.read(record, stop)
             found[vtune] = sine.measure_pair(time, inphase, quadrature, CYCLES)["f_hz"] / 1e6

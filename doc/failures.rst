@@ -431,3 +431,62 @@ Figures in this section come from the extracted core (layout/core.tcl, layout/ex
   and band ends then spread from -0.8 to 1.7 deg, off centre by half a degree. Fix: the lead
   resistor from about 10.5 to 11.4 kohm (L = 12 um), which centres that spread and the mismatch
   mean on zero.
+
+Verilog-A model
+---------------
+
+Figures in this section come from the model bench (``benches/model.py``) on the extracted core,
+run by ``signoff sim signoff/roscoa.toml model --corner C`` or by ``make records``, and by hand
+re-fits that reused a run's block simulations with the bench code named. An error is the model's
+frequency against the transistors' at VTUNE = 0.4, 1.0 and 1.6 V; the row ``model_agreement``
+takes the worst of the three, at most 3%.
+
+- **Block decks ran at 1.8 V at every corner.** The bench reruns the block benches' own decks,
+  and their ``.param vdd=1.8`` came after the sign-off header and overrode the corner's supply.
+  It showed as VDD = 1.8 V in an operating point at ff_hot. Fix: the bench drops the deck's
+  ``vdd``. Every figure of the first two attempts below came from runs with this fault; the
+  transistor and model runs were at the same wrong supply, so the comparisons still held.
+- **Transistor runs at VTUNE = 0.4 V not settled at ss_cold.** After 60 us the last five periods
+  spread from 2.08 to 2.25 us, as the amplitude loop swung the envelope from 310 mV to 20 mV
+  and back before it settled. Fix: runs of 80, 55 and 60 us at 0.4, 1.0 and 1.6 V. In a 120 us
+  run the frequency at 80 us lies within 0.2% of its settled value.
+- **Clamps leaked into the amplitude loop's integrator.** The smooth ramp of 2 mV width at each
+  clamp passed about 20 nA 50 mV away from it, four times the OTA's current at the error, and the
+  amplitude settled 6% high (158.7 against 148.9 mV at tt). Fix: 0.1 mV width.
+- **The model latched at ss_cold, VTUNE = 0.4 V.** After the start-up burst V1 stayed at
+  +0.31 V with the integrator at its high clamp: two inverting COAs have gain around the loop at
+  DC, which the core's servo takes away and the model had no servo. Fix: the servo, an integrator
+  from each core pair into the other COA's N input. Its polarity was first chosen from runs of
+  90 us, in which three of the four polarities oscillated; in 2 ms spectra the model then drifted
+  to a DC state after 0.4 ms, and a 1 ms run kept both trims within 0.1 mV only with the polarity
+  now used. Its rate is 100 per second, slow enough that 100 and 300 move the frequency by less
+  than 0.2%.
+- **THD of 1.1% at VTUNE = 0.4 V in the model's spectra.** The output buffers' load current ran
+  through VMID's 10 kohm source, so VMID rippled by about 10 mV at f, and with it VCM and the
+  tuning conductance. Fix: the buffers draw from the supply, as the circuit's do (0.15% at 0.4 V).
+- **VCM 3% high in the whole IP (not fixed).** The bias cell's supply monitor returns its current
+  (XMSD, about 0.15 uA) through VCM, whose divider has about 110 kohm of source resistance: VCM
+  is 0.516 V at tt against 0.500 V in the tune bench (operating point of the whole IP). Vx = VCM/5
+  and so the tuning conductance are 3% off what the tune bench shows, and VC2 follows VCM. The
+  model reads VCM from the IP's operating point. The supply monitor is to be reworked.
+
+Attempts at ``model_agreement`` (at most 3% at every corner):
+
+1. **Schematic COA with the drawn COA's capacitances added at its nodes** (bench of commit
+   3c08b5a, at 1.8 V): tt +0.6, -0.3, -2.1%; ff_hot +2.4, +1.1, -0.6%; ss_cold not measured, its
+   0.4 V transistor run unsettled. At ff_hot the coa bench sat in another DC state than the
+   running core (gain node 0.57 V against 0.71 V), so the agreement there was by chance.
+2. **COAs carved out of the extracted core, their gain into a short, VCM from the IP, the
+   output buffers' input capacitance** (``make records`` at commit c14f8ed, the supply fixed):
+   tt -0.8, -1.5, -2.2%; ss_cold -0.1, -0.2, -0.4%; ff_cold -1.6, -2.9, -4.1%; ff_hot
+   -3.7, -6.2, -8.6%. Two causes were found. The output limit, i_max tanh(x / i_max) with 25 uA,
+   took 7% off the output current at the core's 12 uA, where the coa bench's THD of 0.11% shows
+   the stage linear; without it tt came to +0.0, +0.2, +0.4%. And at ff_hot the open-loop coa bench
+   holds its input followers at 4.0 uA, against 5.8 uA in the running core (gm 82 against
+   114 uS), so it reads 11.0 kohm at the inputs where the core has about 8.
+3. **Output stage flat up to the coa bench's limit (26 to 31 uA), input resistance at the core's
+   follower gm, slow servo** (``make records`` at commit cee11d7): tt 1.17%,
+   ss_cold 1.89%, ss_hot 1.63%, ff_cold 0.91%, ff_hot 3.19% (+1.2, +2.4, +3.2%). Only ff_hot
+   misses. At every corner the model's error rises with VTUNE by 1 to 2 points. An exponential
+   input node (the follower in weak inversion) in place of the linear resistance moved no
+   figure by more than 0.01%, and the cause of the slope was not found. The row stays pending.

@@ -5,7 +5,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -18,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import sine  # noqa: E402
-from model import OSDI, block_deck  # noqa: E402
+from model import OSDI, ip_deck  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
 TUNING = [round(0.40 + 0.05 * step, 2) for step in range(25)]
@@ -43,17 +42,7 @@ def fitted(folder, corner):
 
 def model_deck(card, preamble, runs, label):
     """The osc bench's circuit with the IP replaced by the model, one transient a run."""
-    text = block_deck("benches/osc.sp", preamble, "")
-    text, count = re.subn(r"(?im)^XIP\s+(.*)\sroscoa\s*$", r"NIP \1 roscoa_model", text)
-    if count != 1:
-        raise SystemExit("records: the osc bench has no single XIP instance of roscoa")
-    lines = [text + card, ".control", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames",
-             "save v(outi) v(outq) v(vmid)"]
-    for vtune, stop in runs:
-        lines += [f"alterparam vtune={vtune}", "reset", f"tran 5n {stop:g} 0 20n",
-                  f"linearize v(outi) v(outq) v(vmid)", "let di = v(outi) - v(vmid)",
-                  "let dq = v(outq) - v(vmid)", f"wrdata {label}_{vtune:.2f}.txt di dq", "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
+    return ip_deck(preamble, card, runs).replace("{label}", label)
 
 
 def simulate(deck, folder, label):

@@ -1,0 +1,231 @@
+Roscoa datasheet
+================
+
+Roscoa is a tunable quadrature sine source on SKY130 at 1.8 V. It drives the excitation of an
+inductive-proximity or capacitive sensor and supplies the I/Q demodulation reference: OUTI and
+OUTQ sit at VMID with 150 mV peak each, OUTQ lags OUTI by 90 deg, and VTUNE tunes both from
+below 0.8 MHz to above 1.25 MHz at every corner.
+
+The core is a balanced current-operational-amplifier (COA) MOS-C all-pass section cascaded with
+a COA integrator. Every resistor is a quad of four nfet_01v8_lvt in triode, so even orders
+cancel, and every capacitor is a MIM. A master loop forces a replica quad to
+(VTUNE - V0)/(Rt Vx), so mobility and threshold drop out of the frequency. An amplitude loop
+reads both outputs with full-wave peak detectors and sets the lower gate of R4, which holds the
+oscillation condition at the amplitude that VSET asks for. Two output buffers turn the core's
+differential nodes into single-ended outputs about VMID.
+
+Block diagram
+-------------
+
+::
+
+    VTUNE --> tune (replica quad, Rt) --VC1, VC2, VPRE--+
+    VMID ---> vcm --VCM--------------------------------+|
+    IBIAS, EN --> bias --IB x 13, ENDLY--> all          ||
+                                                        vv
+               +---------- VG4 ------------> core: COA1 all-pass (R1 R3 C2a C2b)
+               |                                   --> COA2 integrator (R4 C4)
+              agc <-- OUTI, OUTQ, VSET, VMID          |V1+-        |V2+-
+                                                      v            v
+                                           outbuf I -> OUTI   outbuf Q -> OUTQ
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 10 10 46
+
+   * - pin
+     - type
+     - direction
+     - min (V)
+     - max (V)
+     - function
+   * - VDD
+     - supply
+     - in
+     - 1.71
+     - 1.89
+     - supply, 708 uA typical
+   * - VSS
+     - ground
+     - in
+     - 0
+     - 0
+     - ground and substrate
+   * - EN
+     - digital
+     - in
+     - 0
+     - VDD
+     - enable, active high (threshold about VDD/2); low turns every bias off and empties the trims
+   * - IBIAS
+     - current
+     - in
+     - 0.73
+     - 0.81
+     - 10 uA bias current into the pin, which sits 0.77 V above VSS at tt (operating points of the whole IP)
+   * - VMID
+     - analog
+     - in
+     - 0.855
+     - 0.945
+     - mid-rail reference, gates only; VCM = 5/9 VMID sets the core's common mode; tested at VDD/2
+   * - VSET
+     - analog
+     - in
+     - VMID + 0.15
+     - VMID + 0.15
+     - amplitude set-point, VMID + 150 mV for 150 mV peak; tested there only
+   * - VTUNE
+     - analog
+     - in
+     - 0.4
+     - 1.6
+     - tuning voltage; the frequency rises with it
+   * - OUTI
+     - analog
+     - out
+     - VMID - 0.18
+     - VMID + 0.18
+     - in-phase output, 150 mV peak about VMID
+   * - OUTQ
+     - analog
+     - out
+     - VMID - 0.18
+     - VMID + 0.18
+     - quadrature output, lags OUTI by 90 deg
+
+Conditions
+----------
+
+Unless a row says otherwise, every figure is taken under these conditions. They are those of
+the osc bench (``benches/osc.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 1.8 V at tt; 1.71 V at the slow corners, 1.89 V at the fast ones
+   * - temperature
+     - 27 C at tt; -20 C (cold) and 85 C (hot) at the corners
+   * - corners
+     - tt, ss_cold, ff_hot, ss_hot, ff_cold; the slow corners take high resistors and MIM, the
+       fast ones low
+   * - VTUNE
+     - 1.0 V through 10 kohm, 0.4 and 1.6 V for the band rows
+   * - VMID
+     - 0.9 V, a divider of 2 x 20 kohm with 100 pF
+   * - VSET
+     - VMID + 150 mV through 10 kohm
+   * - IBIAS
+     - 10 uA into the pin, with 10 Mohm and 1 pF across the source
+   * - EN
+     - rises at 1 us with a 2 ns edge through 1 kohm
+   * - loads
+     - 2 pF from each output to ground
+   * - mismatch
+     - 30 fixed-seed samples at tt, the kit's mismatch models
+
+Figures
+-------
+
+The table gives every row of the specification and every row of the project's own, with its
+smallest, typical and largest value over the five corners (or the 30 mismatch samples), its
+limit, and where it comes from: ``extracted`` for runs on the drawn and extracted core,
+``schematic`` for a block bench or the core's schematic pieces. Rows of ``signoff/core.toml``
+are the core alone. The run that made each figure is named in the note above the table. A row
+marked stretch gates nothing.
+
+.. include:: datasheet_figures.rst
+
+Rows not met
+------------
+
+These rows stand in ``signoff/pending`` with their figures and reasons:
+
+- ``thd_mismatch``: under mismatch at tt, 13 or 14 of 30 samples exceed 1% THD, up to 5.07%,
+  nearly all HD2 of the core's differential nodes. The corners without mismatch stay within
+  0.77%.
+- ``quad_hd3``: 0.34 to 0.41% HD3 in one quad at 75 mV a side against its 0.2% share. The
+  output THD at the corners still meets 1%.
+- ``coa_gain``: 22 to 30 dB at 1.25 and 1.4 MHz against the 46 dB budgeted. The phase lead in
+  the integrator takes out the quadrature error that the gain was budgeted for.
+- ``model_agreement``: the Verilog-A model agrees with the transistors within 3% at tt, ss_cold
+  and ss_hot, and misses at the fast corners (see Model below).
+- ``quadrature_mismatch_2deg`` (stretch): -3.95 to 3.87 deg, mean +- 3 sigma, against 2 deg.
+
+Typical curves
+--------------
+
+OUTI and OUTQ at tt and VTUNE = 1.0 V, with their spectrum over 20 cycles (osc bench,
+extracted core, ``make sim``):
+
+.. image:: osc_tt.png
+
+Start-up from EN at tt (osc bench, extracted core, ``make sim``). The delayed enable releases
+the core about 13 us after EN, and the amplitude settles within 25 us:
+
+.. image:: startup_tt.png
+
+Tuning curve at every corner, 0.4 to 1.6 V in 50 mV steps, from the Verilog-A model fitted at
+each corner (``make records``, table in ``tuning_curve.csv``). The model runs 1 to 9% below the
+transistors at the fast corners, so the dotted band limits are read against the transistor
+figures in the table above:
+
+.. image:: tuning_curve.png
+
+Spectra over 2 ms at tt, VTUNE = 0.4, 1.0 and 1.6 V, from the model (``make records``, THD and
+the largest spur in ``spectra_tt.csv``). The model carries the quads' third-order residual and
+the COAs' output limit, not the transistors' HD2 under mismatch:
+
+.. image:: spectra_tt.png
+
+The core as drawn (``make layout-png``):
+
+.. image:: core_layout.png
+
+Model
+-----
+
+``model/roscoa.va`` is a continuous-time Verilog-A model of the IP with its pins, compiled by
+OpenVAF (``make model``). Each COA is a finite current gain with its first and second pole, its
+input resistance, output admittance and output current limit; each quad carries
+(VG1 - VG2) times K across its pair with its fitted third-order residual and gate capacitance;
+the master loop gives G = (VTUNE - V0)/(Rt VCM/5); the core's capacitors, phase lead and
+wiring are those of the drawn core; and the amplitude loop has the detector, the OTA, the
+integrating capacitor with its zero, and the clamps. The model bench (``benches/model.py``)
+fits every parameter at its corner from the quad, tune, agc, outbuf and coa block benches, the
+last on each COA carved out of the extracted core, and reads VCM from the whole IP at its
+operating point. It prints the fitted parameters as ``fit_*`` figures and the worst frequency
+error against short transistor runs at VTUNE = 0.4, 1.0 and 1.6 V as ``f_err_pct``.
+
+The model's frequency is most sensitive to the COAs' input resistance, the X node of each input
+conveyor: 20% there moves the frequency by 2 to 4%. At the fast corners the open-loop coa bench
+holds that node at another operating point than the running core does, so the model runs slow
+there. The servo rate and the output current limit are design values, not fitted.
+
+Integration
+-----------
+
+- **VMID** is a mid-rail reference that only gates see. A divider of 2 x 20 kohm with 100 pF,
+  as in the benches, is enough. The core's common mode is 5/9 VMID.
+- **VSET** sets the amplitude against VMID: the regulated peak of the larger output is about
+  VSET - VMID. Drive it from VMID plus 150 mV through up to 10 kohm.
+- **VTUNE** adds its source resistance to Rt (about 590 kohm), so 10 kohm of source lowers the
+  frequency by about 1.7%. Keep it within 0.4 to 1.6 V. A step of VTUNE while running lifts the
+  amplitude for about 25 us.
+- **IBIAS** takes 10 uA into the pin from a current source; every bias scales with it.
+- **Loads.** Each output drives 2 pF in the benches. The buffers servo their DC level to VMID,
+  and their offset under mismatch stays within 15 mV, mean + 3 sigma.
+- **Enable.** Raise EN after the supply and references are up. The delayed enable holds the
+  core balanced for about 13 us while tune settles, then releases it with a kick, and the
+  amplitude reaches 90% within 30 us of EN at every corner. Lowering EN for 5 us or more and
+  raising it again restarts the same sequence.
+- **Supply dips.** A supply monitor restarts the delayed enable when VDD falls below about 1.3
+  to 1.6 V, depending on the corner. Its bias current returns through VCM and lifts VCM by
+  about 3% (16 mV at tt), which lowers the tuning conductance by the same share. The figures
+  above include this.
