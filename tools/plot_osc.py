@@ -20,13 +20,7 @@ def main(record, picture, title):
     figure, (waves, spectrum) = plt.subplots(2, 1, figsize=(7, 6))
 
     # WAVEFORMS
-    last = time >= crossings[-4]
-    waves.plot(1e6 * time[last], 1e3 * inphase[last], label="OUTI - VMID")
-    waves.plot(1e6 * time[last], 1e3 * quadrature[last], label="OUTQ - VMID")
-    waves.set_xlabel("time (us)")
-    waves.set_ylabel("mV")
-    waves.legend(loc="upper right")
-    waves.grid(True)
+    waveforms(waves, time, inphase, quadrature, time >= crossings[-4], "time (us)", 1.5)
 
     # SPECTRUM
     for signal, name in ((inphase, "OUTI"), (quadrature, "OUTQ")):
@@ -37,26 +31,32 @@ def main(record, picture, title):
         spectrum.plot(1e-6 * frequency, 20 * numpy.log10(numpy.maximum(magnitude, 1e-9)), label=name)
     spectrum.set_xlim(0, 10)
     spectrum.set_ylim(-120, 0)
-    spectrum.set_xlabel("frequency (MHz)")
-    spectrum.set_ylabel("dBV")
-    spectrum.legend(loc="upper right")
-    spectrum.grid(True)
-    figure.suptitle(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=80)
+    finish(spectrum, "frequency (MHz)", "dBV")
+    save(figure, picture, title)
 
 
 def startup(record, picture, title):
     """OUTI and OUTQ from the EN edge, over the first 60 us."""
     time, inphase, quadrature = sine.read(record)
-    keep = time <= 60e-6
     figure, axes = plt.subplots(figsize=(7, 3.2))
-    axes.plot(1e6 * time[keep], 1e3 * inphase[keep], label="OUTI - VMID", linewidth=0.6)
-    axes.plot(1e6 * time[keep], 1e3 * quadrature[keep], label="OUTQ - VMID", linewidth=0.6)
-    axes.set_xlabel("time (us), EN rises at 1 us")
-    axes.set_ylabel("mV")
+    waveforms(axes, time, inphase, quadrature, time <= 60e-6, "time (us), EN rises at 1 us", 0.6)
+    save(figure, picture, title)
+
+
+def waveforms(axes, time, inphase, quadrature, keep, label, width):
+    axes.plot(1e6 * time[keep], 1e3 * inphase[keep], label="OUTI - VMID", linewidth=width)
+    axes.plot(1e6 * time[keep], 1e3 * quadrature[keep], label="OUTQ - VMID", linewidth=width)
+    finish(axes, label, "mV")
+
+
+def finish(axes, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.legend(loc="upper right")
     axes.grid(True)
+
+
+def save(figure, picture, title):
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
