@@ -177,24 +177,30 @@ cell's ports against the pin order of its symbol. The levels above are SPICE in 
 | outbuf | cells/outbuf.cir | VDD VSS INP INN VMID OUT ENDLY IB | differential to single-ended, gain 1, DC servo to VMID, shift that tracks a PMOS Vsg |
 | bias | cells/bias.cir | VDD VSS EN IBIAS VCM ENDLY ENB IBD1..IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2 IBS | cascode mirrors from 10 uA, delayed enable, supply monitor that restarts the delay after a dip |
 | roscoa | spice/roscoa.spice | VDD VSS EN IBIAS VMID VSET VTUNE OUTI OUTQ | the whole IP |
+| roscoa (model) | model/roscoa.va | VDD VSS EN IBIAS VMID VSET VTUNE OUTI OUTQ | Verilog-A model of the whole IP, compiled by OpenVAF; its parameters are fitted at each corner by the model bench (`benches/model.py`) |
 
 ## Use
 
 ```
-make sim     # osc bench at tt, writes doc/osc_tt.png
+make sim     # osc bench at tt, writes doc/osc_tt.png and doc/startup_tt.png
+make model   # the Verilog-A model, compiled by OpenVAF into build/model/roscoa.osdi
+make records # the model bench at every corner, then the tuning curve and 2 ms spectra on the model (not in CI)
 make layout  # the core's GDS and extracted netlist under build/layout
 make layout-png  # doc/core_layout.png from the built layout (KLayout's Python module)
 make test    # netlists from the schematics, pytest, signoff run, pending list
 make crossings  # block benches at the supply, temperature and passive crossings (not in CI)
 ```
 
-`make test` needs ngspice, xschem, Magic, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
+`make test` needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
 sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are
 not met yet are listed with their reasons in `signoff/pending`, which `make test` prints.
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, conditions, every figure with its source and run, curves, and notes
+  on integration.
 - `doc/design_review.rst`: the review findings, their fixes and the rows that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/cpu_time.rst`: the CPU time of each bench.
 - `doc/crossings.rst`: the block benches at the crossings.
+- `doc/tuning_curve.csv`, `doc/spectra_tt.csv`: the records of `make records`, on the model.
