@@ -486,7 +486,7 @@ Attempts at ``model_agreement`` (at most 3% at every corner):
    114 uS), so it reads 11.0 kohm at the inputs where the core has about 8.
 3. **Output stage flat up to the coa bench's limit (26 to 31 uA), input resistance at the core's
    follower gm, slow servo** (``make records`` at commit cee11d7): tt 1.17%,
-   ss_cold 1.89%, ss_hot 1.63%, ff_cold 0.91%, ff_hot 3.19% (+1.2, +2.4, +3.2%). Only ff_hot
+   ss_cold 1.90%, ss_hot 1.63%, ff_cold 0.91%, ff_hot 3.19% (+1.2, +2.4, +3.2%). Only ff_hot
    misses. At every corner the model's error rises with VTUNE by 1 to 2 points. An exponential
    input node (the follower in weak inversion) in place of the linear resistance moved no
    figure by more than 0.01%, and the cause of the slope was not found. The row stays pending.
