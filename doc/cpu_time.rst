@@ -1,14 +1,15 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` on a fresh clone of commit 74d9259 (the core drawn and extracted, the other
-blocks as schematics, eight cores, nothing else running) took 3538 s of user time, that is 59
-CPU-minutes, and 10 minutes 18 s of wall time. That is within the 100 CPU-minute budget. It runs
-``signoff run`` on ``signoff/core.toml`` (DRC, LVS, extraction, the core bench and the fault F3,
-about 1.5 CPU-minutes, KLayout's DRC on one thread) and on ``signoff/roscoa.toml``. The table
-gives, for each bench of the second, the wall time from each run's first file to its last, added
-up over the runs of that bench. With one ngspice thread a run this is close to its CPU time. The
-faults check runs the stab bench again at five corners with F2 applied.
+The whole ``.ci/run`` on a fresh clone of commit f1001a8 (the core drawn and extracted, the other
+blocks as schematics, eight cores, no other simulation of ours beside it) took 6295 s of user time
+and 40 s of system time, that is 105.6 CPU-minutes, and 16 minutes 51 s of wall time. That is over
+the 100 CPU-minute budget by 5.6 minutes and within the 120 minutes that CI allows. It builds the
+netlists, the model and the layout, and runs ``signoff run`` on ``signoff/core.toml`` (DRC, LVS,
+extraction, the core bench and the fault F3, about 2.5 CPU-minutes, KLayout's DRC on one thread)
+and on ``signoff/roscoa.toml``. The table gives, for each bench of the second, the wall time from
+each run's first file to its last, added up over the runs of that bench. With one ngspice thread a
+run this is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -18,45 +19,51 @@ faults check runs the stab bench again at five corners with F2 applied.
      - seconds, summed
    * - mc
      - 30 samples at tt, 80 us each
-     - 945
+     - 1528
    * - bands
      - 5 corners, two 40 us searches and two 120 us settled runs each
-     - 699
+     - 1230
    * - osc
      - 5 corners, 120 + 100 + 70 us
-     - 498
+     - 804
+   * - model
+     - 5 corners: the quad, tune, agc, outbuf and coa block runs, the whole IP's operating
+       point, 80 + 55 + 60 us of the whole IP and the same on the model
+     - 767
    * - restart
      - 5 corners, two 90 us runs
-     - 340
-   * - stab
-     - 5 corners, one operating point and 38 ac runs each
-     - 259
+     - 613
    * - coa
      - 5 corners, AC, two DC points and a distortion transient
-     - 226
+     - 283
    * - start
      - 5 corners, 20 us after EN and a 60 us supply ramp
-     - 150
+     - 246
+   * - stab
+     - 5 corners, one operating point and 38 ac runs each
+     - 204
    * - agc, outbuf, tune, quad
      - 5 corners each
-     - 47
-   * - faults (F2)
-     - the stab bench again at 5 corners
-     - 56 (wall, in parallel)
+     - 57
+   * - faults (F1, F2)
+     - the netlists and layout rebuilt and the coa bench at 5 corners with F1; the stab bench
+       at 5 corners with F2
+     - 100 (wall, in parallel)
+
+In the model bench at one corner (ss_cold) the block runs and the operating points take about
+50 s, the three runs of the whole IP about 105 s and the model's own runs about 1 s. The runs of
+the whole IP are as long as they are because at ss_hot the frequency at VTUNE = 0.4 V still moves
+by 0.14% between 75 and 80 us, and the model's error lies within 0.2 points of the limit at ff_hot.
+
+The runs of commit 41e68b4 and 761c8be, before the model bench and F1, took 85 and 89
+CPU-minutes; the run of 74d9259 took 59. The same benches took up to 75% more time from one run
+to the next (osc 928 s against 534 s, mc 1663 s against 1066 s) without a change that explains
+it, and the host's load from outside these runs was not measured.
 
 The extracted core costs no more than the schematic did, because the benches simulate the
 project's merged extraction (``layout/extract.tcl``): signoff's own, one line a finger with 1548
 devices and 3782 capacitors, took the osc bench at tt from about 117 s to 410 s, and the merged
 one (515 devices, about 1570 capacitors) takes about 120 s.
-
-The runs of commit 41e68b4, which the README's results come from, and of 761c8be (its
-documentation) took 85 and 89 CPU-minutes of user time and about 14 minutes of wall time; the
-first had one more osc simulation (``make sim``) beside it, the second nothing else of ours. The
-same benches took up to 75% more time than in the run of 74d9259 (osc 928 s against 534 s, mc
-1663 s against 1066 s), while the osc bench at tt, run alone, took 141 s against about 120 s
-for an earlier cut of the drawn core. The circuit's changes therefore account for about a quarter
-of it; the rest was not explained, and the host's load from outside these runs was
-not measured. The margin to the 100 CPU-minute budget is small.
 
 The whole run on the schematic (commit 8b09e08) took 61.7 CPU-minutes, and the earlier whole run
 on the schematic took 165 CPU-minutes. Three changes brought it down, each checked against

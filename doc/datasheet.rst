@@ -147,16 +147,15 @@ Rows not met
 
 These rows stand in ``signoff/pending`` with their figures and reasons:
 
-- ``thd_mismatch``: under mismatch at tt, 13 or 14 of 30 samples exceed 1% THD, up to 5.07%,
-  nearly all HD2 of the core's differential nodes. The corners without mismatch stay within
-  0.77%.
+- ``thd_mismatch``: under mismatch at tt, 14 of 30 samples exceed 1% THD, up to 5.06%, nearly
+  all HD2 of the core's differential nodes. The corners without mismatch stay within 0.77%.
 - ``quad_hd3``: 0.34 to 0.41% HD3 in one quad at 75 mV a side against its 0.2% share. The
   output THD at the corners still meets 1%.
-- ``coa_gain``: 22 to 30 dB at 1.25 and 1.4 MHz against the 46 dB budgeted. The phase lead in
-  the integrator takes out the quadrature error that the gain was budgeted for.
-- ``model_agreement``: the Verilog-A model agrees with the transistors within 3% at tt, ss_cold
-  and ss_hot, and misses at the fast corners (see Model below).
-- ``quadrature_mismatch_2deg`` (stretch): -3.95 to 3.87 deg, mean +- 3 sigma, against 2 deg.
+- ``coa_gain``: 22.3 to 29.6 dB at 1.25 and 1.4 MHz against the 46 dB budgeted. The phase lead
+  in the integrator takes out the quadrature error that the gain was budgeted for.
+- ``model_agreement``: the Verilog-A model agrees with the transistors within 1.9% at tt,
+  ss_cold, ss_hot and ff_cold, and runs up to 3.19% fast at ff_hot (see Model below).
+- ``quadrature_mismatch_2deg`` (stretch): -3.91 to 3.81 deg, mean +- 3 sigma, against 2 deg.
 
 Typical curves
 --------------
@@ -172,15 +171,17 @@ the core about 13 us after EN, and the amplitude settles within 25 us:
 .. image:: startup_tt.png
 
 Tuning curve at every corner, 0.4 to 1.6 V in 50 mV steps, from the Verilog-A model fitted at
-each corner (``make records``, table in ``tuning_curve.csv``). The model runs 1 to 9% below the
-transistors at the fast corners, so the dotted band limits are read against the transistor
-figures in the table above:
+each corner (``make records`` at commit cee11d7, table in ``tuning_curve.csv``). The model runs
+up to 1.9% fast at four corners and up to 3.2% fast at ff_hot, more so at high VTUNE, so the
+dotted band limits are read against the transistor figures in the table above:
 
 .. image:: tuning_curve.png
 
-Spectra over 2 ms at tt, VTUNE = 0.4, 1.0 and 1.6 V, from the model (``make records``, THD and
-the largest spur in ``spectra_tt.csv``). The model carries the quads' third-order residual and
-the COAs' output limit, not the transistors' HD2 under mismatch:
+Spectra over 2 ms at tt, VTUNE = 0.4, 1.0 and 1.6 V, from the model (``make records`` at commit
+cee11d7; THD and the largest spur up to the ninth harmonic in ``spectra_tt.csv``). The model
+carries the quads' third-order residual and the COAs' output limit, not the transistors' HD2
+under mismatch, so its THD (0.13 to 0.24%, the largest spur the third harmonic at -53 to
+-58 dBc) is a floor:
 
 .. image:: spectra_tt.png
 
@@ -203,10 +204,97 @@ last on each COA carved out of the extracted core, and reads VCM from the whole 
 operating point. It prints the fitted parameters as ``fit_*`` figures and the worst frequency
 error against short transistor runs at VTUNE = 0.4, 1.0 and 1.6 V as ``f_err_pct``.
 
-The model's frequency is most sensitive to the COAs' input resistance, the X node of each input
-conveyor: 20% there moves the frequency by 2 to 4%. At the fast corners the open-loop coa bench
-holds that node at another operating point than the running core does, so the model runs slow
-there. The servo rate and the output current limit are design values, not fitted.
+The fitted parameters at each corner, from the whole sign-off run of commit f1001a8 (model
+bench, block runs on the schematic cells, COAs and wiring from the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - ``f_err_pct``, worst of 0.4, 1.0, 1.6 V (%)
+     - 1.17
+     - 1.90
+     - 3.19
+     - 1.63
+     - 0.91
+   * - COA1 gain at 1.25 MHz (dB)
+     - 22.96
+     - 20.25
+     - 26.38
+     - 21.41
+     - 24.76
+   * - COA1 DC gain a0
+     - 340
+     - 275
+     - 502
+     - 367
+     - 311
+   * - COA1 unity-gain frequency (MHz)
+     - 17.8
+     - 13.0
+     - 26.5
+     - 15.0
+     - 21.8
+   * - COA1 second pole (MHz)
+     - 12.8
+     - 16.5
+     - 9.1
+     - 12.9
+     - 12.9
+   * - COA1 input resistance in the core (kohm)
+     - 5.00
+     - 4.46
+     - 8.09
+     - 5.80
+     - 4.43
+   * - COA output limit (uA)
+     - 26.1
+     - 21.6
+     - 30.5
+     - 24.7
+     - 28.2
+   * - quad K (uS/V)
+     - 125
+     - 162
+     - 95
+     - 89
+     - 172
+   * - V0 (V)
+     - -0.075
+     - -0.075
+     - -0.076
+     - -0.079
+     - -0.074
+   * - Rt with the 10 kohm source (kohm)
+     - 586
+     - 630
+     - 537
+     - 678
+     - 501
+   * - VCM / VMID in the IP
+     - 0.573
+     - 0.573
+     - 0.573
+     - 0.574
+     - 0.572
+   * - lead resistor (kohm)
+     - 12.9
+     - 13.9
+     - 11.8
+     - 14.7
+     - 11.2
+
+The model's frequency is most sensitive to the COAs' gain and input resistance, the X node of
+each input conveyor: 20% there moves the frequency by 2 to 4%. The open-loop coa bench holds its
+input followers at another current than the running core does (at ff_hot 4.0 against 5.8 uA),
+so the bench's input resistance is moved to the core's follower gm, read at the IP's operating
+point. The servo rate is a design value, not fitted. The model's error rises with VTUNE at every
+corner, and its cause was not found (``doc/failures.rst``).
 
 Integration
 -----------

@@ -35,7 +35,7 @@ gain and the drawn core's wiring take away. A supply monitor restarts the delaye
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/roscoa.toml` that `.ci/run` made on
-a fresh clone of commit 41e68b4 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
+a fresh clone of commit f1001a8 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
 kit's combined models. The core is simulated as drawn and extracted (`layout/extract.tcl`), the
 other blocks as schematics, except in the stab bench, which rebuilds the core from its schematic
 pieces to cut its loops, and in the block benches (quad, coa, tune, outbuf, agc). Each row gives
@@ -68,16 +68,17 @@ resistor).
 | `band_quadrature`, band ends | -3 to 3 deg | -1.27 deg (ss_hot) | yes | -1.21 deg |
 | `band_thd`, band ends | at most 1% | 0.92% (ss_cold) | yes | 0.68% |
 | `band_amplitude`, band ends | 120 to 180 mV | 135.0 mV (ss_cold) | yes | 140.0 mV |
-| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.95 to 3.87 deg | yes | -1.76 to 1.48 deg |
-| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.95 to 3.87 deg | no | -1.76 to 1.48 deg |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.91 to 3.81 deg | yes | -1.76 to 1.48 deg |
+| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.91 to 3.81 deg | no | -1.76 to 1.48 deg |
 | `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -8.7 to 9.1 mV, -13.7 to 10.8 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
 | `mc_amplitude` | 120 to 180 mV | 122.2 to 176.3 mV | yes | 121.0 to 166.6 mV |
-| `thd_mismatch`, worse output | at most 1% | 0.45 to 5.07%, 13 of 30 above 1% (14 in a rerun) | no | 0.25 to 1.98% |
+| `thd_mismatch`, worse output | at most 1% | 0.45 to 5.06%, 14 of 30 above 1% (13 in an earlier run) | no | 0.25 to 1.98% |
 | `coa_gain` (block bench) | at least 46 dB | 22.3 dB (ss_cold) | no | same |
 | `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes | same |
 | `quad_hd3` (block bench) | at most 0.2% | 0.41% (ss_cold) | no | same |
 | `outbuf_thd`, `outbuf_gain` (block bench) | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes | same |
 | `agc_amplitude`, `agc_ripple` (block bench) | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes | same |
+| `model_agreement`, Verilog-A model against the IP | at most 3% | 3.19% (ff_hot); 0.91 to 1.90% elsewhere | no | not run |
 
 `signoff run signoff/core.toml` in the same CI run passed DRC, LVS, extraction, its
 `core_supply` row (the core at its operating point, at most 570 uA) and the fault F3, and ended
@@ -93,8 +94,21 @@ which the corners without mismatch do not show: the quads' common-mode current a
 the COA inputs, and mismatch between the two input conveyors turns a few percent of it into
 signal. The COA's gain stays far below the 46 dB that was budgeted for quadrature, and the
 phase lead in the integrator takes out that error instead. The fault F2 (the COA's compensation
-capacitor left out) fails the stability row, as it must. The whole run took 85 CPU-minutes with
-another simulation beside it; the run of 74d9259, with nothing else running, took 59
+capacitor left out) fails the stability row, and the fault F1 (one half of the DOCCII's ZP
+mirror drawn 10% narrow, in schematic and layout) fails `coa_balance`, as they must.
+
+The Verilog-A model (`model/roscoa.va`) is fitted at each corner by the model bench from the
+quad, tune, agc, outbuf and coa benches, the last on each COA carved out of the extracted core,
+and compared with the whole IP at VTUNE = 0.4, 1.0 and 1.6 V. It agrees within 1.9% at four
+corners and runs 1.2 to 3.2% fast at ff_hot, so `model_agreement` stays open after three attempts
+(`doc/failures.rst`). Under F1 the model bench at tt fits a COA gain of 22.36 dB at 1.25 MHz
+against 22.96 dB, and a unity-gain frequency of 16.6 against 17.8 MHz (hand run of the bench of
+commit c14f8ed with the F1 patch). The tuning curve at every corner and 2 ms spectra at tt come
+from the model (`make records`), and `doc/datasheet.rst` gives every figure with its source.
+
+The whole `.ci/run` took 105.6 CPU-minutes (6295 s of user time and 40 s of system time) and
+17 minutes of wall time on eight cores, with no other simulation of ours beside it: the model bench took 12.8 and the
+fault F1 about 5 of them, and the run is 5.6 minutes over the 100 CPU-minute budget
 (`doc/cpu_time.rst`). `signoff/pending` lists every open row with its figures, and
 `doc/crossings.rst` the block benches at the crossings of supply, temperature and passives,
 run before the core was drawn.
