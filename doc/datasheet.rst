@@ -165,8 +165,10 @@ extracted core, ``make sim``):
 
 .. image:: osc_tt.png
 
-Start-up from EN at tt (osc bench, extracted core, ``make sim``). The delayed enable releases
-the core about 13 us after EN, and the amplitude settles within 25 us:
+Start-up from EN at tt (osc bench, extracted core, ``make sim``). Both outputs start at ground,
+swing up to about VMID + 0.85 V while the output buffers' servos settle, and sit at VMID from
+about 8 us. The delayed enable releases the core about 13 us after EN, and the amplitude settles
+within 25 us:
 
 .. image:: startup_tt.png
 
@@ -309,6 +311,9 @@ Integration
 - **IBIAS** takes 10 uA into the pin from a current source; every bias scales with it.
 - **Loads.** Each output drives 2 pF in the benches. The buffers servo their DC level to VMID,
   and their offset under mismatch stays within 15 mV, mean + 3 sigma.
+- **Start-up excursion.** For the first 8 us after EN each output swings from ground to about
+  0.85 V above VMID before it settles at VMID (start-up plot above). A load that must not see
+  this should be switched in after the delayed enable.
 - **Enable.** Raise EN after the supply and references are up. The delayed enable holds the
   core balanced for about 13 us while tune settles, then releases it with a kick, and the
   amplitude reaches 90% within 30 us of EN at every corner. Lowering EN for 5 us or more and
