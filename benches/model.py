@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import cmath
 import math
 import os
 import re
@@ -11,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import sine  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from stab import BenchError, header_lines, logical_lines, read_cells, run_ngspice  # noqa: E402
+from stab import BenchError, header_lines, read_cells, run_ngspice, split_element  # noqa: E402
 
 CELLS = ["core", "doccii", "cmfb", "quad", "vcm", "tune", "agc", "outbuf", "bias"]
 OSDI = os.path.join(ROOT, "build", "model", "roscoa.osdi")
@@ -295,7 +294,7 @@ def core_cell(netlist_text):
 
 
 def element_nets(line):
-    words, _ = split_line(line)
+    words, _ = split_element(line)
     if words[0].upper().startswith("C"):
         return words[1:3]
     return words[1:-1]
@@ -351,7 +350,7 @@ def input_followers(core, number_):
     found = []
     for conveyor, net in zip(spec["prefixes"][1:3], spec["nets"][2:4]):
         for line in core["body"]:
-            words, _ = split_line(line)
+            words, _ = split_element(line)
             if line[0] in "Xx" and len(words) == 6 and words[2] == conveyor + "B" and \
                     {words[1], words[3]} == {net, conveyor + "D"}:
                 found.append((words[0].lower(), words[5].lower()))
@@ -369,7 +368,7 @@ def passives(core, folder, preamble):
     values = {name: 0.0 for name in list(ACROSS.values()) + list(SHUNT.values())}
     tests, resistors = [], []
     for line in core["body"]:
-        words, parameters = split_line(line)
+        words, parameters = split_element(line)
         if not words or not words[0].upper().startswith(("X", "C")):
             continue
         ends = words[1:3]
@@ -405,13 +404,6 @@ def passives(core, folder, preamble):
     leads = [figures[f"rr{index}"] for index in range(1, len(resistors) + 1)]
     values["r_lead"] = sum(leads) / len(leads)
     return values
-
-
-def split_line(line):
-    match = re.search(r"\s\S+=", line)
-    if match is None:
-        return line.split(), ""
-    return line[:match.start()].split(), line[match.start():].strip()
 
 
 def add_capacitor(values, ends, value):
@@ -497,6 +489,13 @@ def frequencies(folder, label, deck):
     return found
 
 
+def write_spiceinit(folder):
+    init = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+
+
 def model_card(parameters):
     words = [f"{name}={value:.6g}" for name, value in sorted(parameters.items())]
     lines, line = [], ".model roscoa_model roscoa"
@@ -523,14 +522,11 @@ def main():
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"cell {cell} is not in the netlist")
     preamble = header_lines() + [f".include {netlist}"]
-    init = os.path.join(folder, ".spiceinit")
-    if not os.path.exists(init):
-        with open(init, "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    write_spiceinit(folder)
     core = core_cell(netlist_text)
 
     # FIT
-    parameters, figures = {}, {}
+    parameters = {}
     quad = quad_fit(printed(run_ngspice(block_deck("benches/quad.sp", preamble), folder, "quad", PROBLEMS),
                             ["g_50_us", "g_100_us", "g_200_us", "g_280_us", "hd3_pct", "g_sum_us", "c_gate_ff"]))
     tune_figures = printed(run_ngspice(block_deck("benches/tune.sp", preamble), folder, "tune", PROBLEMS),

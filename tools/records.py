@@ -5,7 +5,6 @@ import argparse
 import csv
 import math
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -17,7 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import sine  # noqa: E402
-from model import OSDI, ip_deck  # noqa: E402
+from model import OSDI, PROBLEMS, ip_deck, write_spiceinit  # noqa: E402
+from stab import BenchError, run_ngspice  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
 TUNING = [round(0.40 + 0.05 * step, 2) for step in range(25)]
@@ -46,15 +46,14 @@ def model_deck(card, preamble, runs, label):
 
 
 def simulate(deck, folder, label):
+    """Runs the deck; a failed run leaves its record missing, and its reason goes into the table."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    path = os.path.join(folder, f"{label}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, f"{label}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return result.returncode
+    write_spiceinit(folder)
+    try:
+        run_ngspice(deck, folder, label, PROBLEMS)
+    except BenchError as error:
+        return str(error)
+    return "ngspice finished"
 
 
 # TUNING CURVE
@@ -64,7 +63,7 @@ def tuning_curve(folder, out):
     for corner in CORNERS:
         card, preamble = fitted(folder, corner)
         work = os.path.join(folder, "tuning", corner)
-        code = simulate(model_deck(card, preamble, [(vtune, TUNING_STOP) for vtune in TUNING], "tune"),
+        outcome = simulate(model_deck(card, preamble, [(vtune, TUNING_STOP) for vtune in TUNING], "tune"),
                         work, "tune")
         for vtune in TUNING:
             row = {"corner": corner, "vtune_v": f"{vtune:.2f}"}
@@ -77,7 +76,7 @@ def tuning_curve(folder, out):
                             "quad_err_deg": f"{figures['quad_err_deg']:.2f}", "note": ""})
             except sine.BadRecord as error:
                 row.update({"f_mhz": "", "amp_i_mv": "", "amp_q_mv": "", "thd_pct": "", "quad_err_deg": "",
-                            "note": f"no figure: {error} (ngspice exit {code})"})
+                            "note": f"no figure: {error} ({outcome})"})
             rows.append(row)
     with open(os.path.join(out, "tuning_curve.csv"), "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
@@ -137,7 +136,7 @@ def spectra(folder, out):
     card, preamble = fitted(folder, "tt")
     work = os.path.join(folder, "spectra")
     stop = SETTLE + WINDOW
-    code = simulate(model_deck(card, preamble, [(vtune, stop) for vtune in SPECTRA], "long"), work, "long")
+    outcome = simulate(model_deck(card, preamble, [(vtune, stop) for vtune in SPECTRA], "long"), work, "long")
     rows = []
     figure, axes = plt.subplots(len(SPECTRA), 1, figsize=(7, 7), sharex=True)
     for plot, vtune in zip(axes, SPECTRA):
@@ -145,7 +144,7 @@ def spectra(folder, out):
         try:
             time, inphase, quadrature = sine.read(os.path.join(work, f"long_{vtune:.2f}.txt"), stop)
         except sine.BadRecord as error:
-            rows.append(dict(row, note=f"no record: {error} (ngspice exit {code})"))
+            rows.append(dict(row, note=f"no record: {error} ({outcome})"))
             continue
         keep = time >= stop - WINDOW
         uniform = numpy.arange(time[keep][0], time[keep][-1], SAMPLE)
