@@ -47,7 +47,7 @@ Pins
      - in
      - 1.71
      - 1.89
-     - supply, 708 uA typical
+     - supply, 708 uA at tt (whole sign-off run of f1001a8, extracted IP)
    * - VSS
      - ground
      - in
@@ -65,7 +65,8 @@ Pins
      - in
      - 0.73
      - 0.81
-     - 10 uA bias current into the pin, which sits 0.77 V above VSS at tt (operating points of the whole IP)
+     - 10 uA bias current into the pin, which sits 0.77 V above VSS at tt; min and max from ff_hot and
+       ss_cold (hand operating points of the whole IP, extracted core, both at a 1.8 V supply)
    * - VMID
      - analog
      - in
@@ -145,7 +146,8 @@ marked stretch gates nothing.
 Rows not met
 ------------
 
-These rows stand in ``signoff/pending`` with their figures and reasons:
+These rows stand in ``signoff/pending`` with their figures and reasons. The figures below are
+those of the whole sign-off run of f1001a8 (extracted IP, block benches on the schematic):
 
 - ``thd_mismatch``: under mismatch at tt, 14 of 30 samples exceed 1% THD, up to 5.06%, nearly
   all HD2 of the core's differential nodes. The corners without mismatch stay within 0.77%.
@@ -306,8 +308,8 @@ Integration
 - **VSET** sets the amplitude against VMID: the regulated peak of the larger output is about
   VSET - VMID. Drive it from VMID plus 150 mV through up to 10 kohm.
 - **VTUNE** adds its source resistance to Rt (about 590 kohm), so 10 kohm of source lowers the
-  frequency by about 1.7%. Keep it within 0.4 to 1.6 V. A step of VTUNE while running lifts the
-  amplitude for about 25 us.
+  frequency by about 1.7%. Keep it within 0.4 to 1.6 V. A step of VTUNE while running moves the
+  amplitude for a while; no bench characterises it yet.
 - **IBIAS** takes 10 uA into the pin from a current source; every bias scales with it.
 - **Loads.** Each output drives 2 pF in the benches. The buffers servo their DC level to VMID,
   and their offset under mismatch stays within 15 mV, mean + 3 sigma.
