@@ -50,6 +50,11 @@ run this is close to its CPU time.
        at 5 corners with F2
      - 100 (wall, in parallel)
 
+A second whole ``.ci/run`` on a fresh clone, of commit 55155a2 (the model bench's code reshaped,
+its fits unchanged), took 5988 s of user time and 38 s of system time, 100.4 CPU-minutes, and
+16 minutes of wall time. Its verdicts and figures were those of f1001a8 but for the last digits of
+``model_agreement`` at ff_hot (3.189 against 3.190%).
+
 In the model bench at one corner (ss_cold) the block runs and the operating points take about
 50 s, the three runs of the whole IP about 105 s and the model's own runs about 1 s. The runs of
 the whole IP are as long as they are because at ss_hot the frequency at VTUNE = 0.4 V still moves
