@@ -96,9 +96,12 @@ sim: netlist
 # CROSSINGS
 # Each block bench once at the crossings that the specification's ranges allow, outside CI:
 # slow and cold at the high supply, fast and hot at the low supply, and slow transistors with
-# low passives and fast transistors with high passives (corners of their own in build/).
+# low passives and fast transistors with high passives (corners of their own in build/). Then
+# the whole IP at six tuning voltages between the band ends at the four passive crossings of
+# signoff/crossings.toml, whose ends bench CI runs.
 BLOCK_BENCHES := quad coa tune agc outbuf
 CROSSINGS     := $(BUILD)/crossings
+PASSIVE_CROSSINGS := ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
 
 $(CROSSINGS)/crossings.toml:
 	mkdir -p $(CROSSINGS)
@@ -106,8 +109,18 @@ $(CROSSINGS)/crossings.toml:
 	  '[[corner]]' 'name = "ss_cold_low_rc"' 'process = "ss"' 'vdd = 1.71' 'temp = -20' 'res = "low"' 'cap = "low"' \
 	  '[[corner]]' 'name = "ff_hot_high_rc"' 'process = "ff"' 'vdd = 1.89' 'temp = 85' 'res = "high"' 'cap = "high"' > $@
 
-crossings: netlist $(CROSSINGS)/crossings.toml
+$(CROSSINGS)/sweep.toml:
+	mkdir -p $(CROSSINGS)
+	printf '%s\n' 'include = "signoff/crossings.toml"' '[[bench]]' 'name = "sweep"' 'deck = "benches/sweep.sp"' \
+	  'post = "for point in 0.5 0.6 0.8 1.0 1.2 1.4; do tag=v$$(echo $$point | tr . p); { python3 measure/sine.py $$SIGNOFF_DIR/sweep$$point.txt --stop 100e-6 --cycles 10 --spread-cycles 10 || echo amp_mv = nan; } | sed s/^/$${tag}_/; done"' > $@
+
+crossings: netlist layout $(CROSSINGS)/crossings.toml $(CROSSINGS)/sweep.toml
 	signoff validate $(CROSSINGS)/crossings.toml
+	signoff validate $(CROSSINGS)/sweep.toml
+	for corner in $(PASSIVE_CROSSINGS); do \
+	  signoff sim $(CROSSINGS)/sweep.toml sweep --corner $$corner --out $(CROSSINGS)/sweep_$$corner \
+	    > $(CROSSINGS)/sweep_$$corner.log 2>&1 & \
+	done; wait
 	-signoff sim signoff/roscoa.toml $(BLOCK_BENCHES) --corner ss_cold --at vdd=1.89 --out $(CROSSINGS)/ss_cold_1v89 > $(CROSSINGS)/ss_cold_1v89.log 2>&1
 	-signoff sim signoff/roscoa.toml $(BLOCK_BENCHES) --corner ff_hot --at vdd=1.71 --out $(CROSSINGS)/ff_hot_1v71 > $(CROSSINGS)/ff_hot_1v71.log 2>&1
 	-signoff sim $(CROSSINGS)/crossings.toml $(BLOCK_BENCHES) --corner ss_cold_low_rc --out $(CROSSINGS)/ss_cold_low_rc > $(CROSSINGS)/ss_cold_low_rc.log 2>&1

@@ -370,3 +370,25 @@ whole sign-off run named in the README unless a run is named here.
      - The plan is the specification owner's. The model, when it is built, takes its parameters
        from the present circuit.
      - ``model_agreement`` (pending)
+
+The whole IP at the crossings
+-----------------------------
+
+Found by the first whole-IP runs at the crossings of passives against transistors
+(``signoff/crossings.toml``), not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - ff, high passives, -20 C, VTUNE = 0.4 V: the agc's high clamp sat above VC1, and the core
+       railed at the release.
+     - high
+     - VG4's follower compared with a tap halfway between VC1's and VC2's followers.
+     - ``crossing_amplitude_low``, ``crossing_amplitude_high``

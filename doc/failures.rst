@@ -304,6 +304,33 @@ agc
   um MIM on the tail.
 - **AC operating point of the bench stand-in** converged to a negative envelope, which the
   full-wave detector reads as a large one. Fix in the bench: the envelope is kept positive.
+- **Core railed at the release at VTUNE = 0.4 V with fast transistors and high passives (ff,
+  1.89 V, -20 C, resistors and MIM high; ``signoff run signoff/crossings.toml`` at commit
+  0aad65d, extracted core).** High resistors raise Rt, so VC1 - VC2 is only 37 mV there, the
+  least of any allowed case. The high clamp was one pair weighing VC1 once against VC2 seven
+  times, tripped by a threshold source of half its tail and a 0.5 uA bleed. In moderate
+  inversion and with so small a difference its trip point lay a few millivolts under VC1, and
+  the hold's 0.5 uA pull-up took VG4 to 1.371 V against VC1 at 1.368 V (hand re-run of the run
+  folder with the agc nodes saved), so G4 had changed sign before the release. The core left
+  the release at its limits, V2 at +-0.54 V and V1 at +-0.31 V, and kept relaxing between them
+  with a period near 30 us while the fast attack held VG4 against the clamp at VC1 - 4 mV. The
+  same run with an ideal clamp at a third or at half of the way from VC2 to VC1 regulated.
+  Fix: followers of VC1, VC2 and VG4, a resistive tap halfway between the first two, and a PMOS
+  pair with a mirror load that compares the VG4 follower with the tap; past the tap the excess
+  is sunk twice over from VG4, and the hold's pull-up is cut to about 0.15 uA. Attempts on the
+  way, on the agc alone with VC1, VC2 and VPRE from sources and the hold on: sixteen times the
+  excess into VG4 oscillated at about 1.5 MHz between 1.2 and 1.47 V; three or four times, a
+  pair with L = 2, or the pair's nwell on its source rang near 20 MHz at 85 C; against the old
+  0.5 uA pull-up, twice the excess held VG4 at 0.70 of the way at the failing crossing; and
+  minimum-size devices in the output mirror sank as little as 0.15 of the diode's current in
+  one of 40 mismatch seeds. As
+  built, the hold puts VG4 at 0.49 to 0.50 of the way from VC2 to VC1 at six corners, and at
+  0.50 mean and 0.11 sigma (4 mV) over 40 mismatch seeds at the failing crossing, 0.78 at the
+  worst. The whole IP then regulates at both ends of VTUNE at the four passive crossings and
+  the five corners (ends bench, ``signoff sim``), 0.418 MHz and 165.6 mV on the worse output at
+  the failing one, and there it also restarts from a supply ramp, EN toggled and a supply dip
+  at VTUNE = 0.4 V (hand runs of the start and restart decks: 29.6, 28.7 and 27.1 us to half
+  amplitude).
 
 Benches
 -------

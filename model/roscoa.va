@@ -125,7 +125,7 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     parameter real attack = 0.05;       // V, error beyond which the fast attack pulls VG4 up
     parameter real i_attack = 0.2e-6;   // A
     parameter real clamp_low = 0.055;   // V, below VPRE
-    parameter real clamp_high = 0.333;  // share of VC1 - VC2 above VC2
+    parameter real clamp_high = 0.5;    // share of VC1 - VC2 above VC2, the agc's halfway tap
     // OUTPUTS, SUPPLY, ENABLE
     parameter real buffer_gain = 1.0;
     parameter real r_buffer = 1e3;      // ohm

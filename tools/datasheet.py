@@ -72,9 +72,11 @@ def table(pairs, run):
                       ""] + lines) + "\n"
 
 
-CORNERS = {"tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"}
+# the specification's corners and the passive crossings of signoff/crossings.toml
+CORNERS = {"tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold",
+           "ss_cold_low_rc", "ss_hot_low_rc", "ff_cold_high_rc", "ff_hot_high_rc"}
 # benches of the whole IP, whose core is the drawn and extracted one
-WHOLE_IP = {"osc", "bands", "restart", "start", "mc"}
+WHOLE_IP = {"osc", "bands", "restart", "start", "mc", "ends"}
 
 
 def source_of(figure, netlists):
