@@ -187,7 +187,7 @@ cell's ports against the pin order of its symbol. The levels above are SPICE in 
 | core | spice/core.spice | VDD VSS VCM VC1 VC2 VG4 V1P V1N V2P V2N KICK RST IBD1..IBD6 IBC1 IBC2 IBS | two COAs, quads R1 R3 R4, six MIM columns of 10 um units (8, C2a 9), 11.4 kohm phase lead in series with C4, offset servo, 3 kohm hold of both pairs until the delayed enable, start-up kick; drawn in layout/core.tcl |
 | vcm | cells/vcm.cir | VDD VSS VMID VCM IB | VCM = 5/9 VMID for gates |
 | tune | cells/tune.cir | VDD VSS VTUNE VCM VC1 VC2 VPRE IB | master loop with replica quad and Rt, VC2 and VPRE replicas, integrator held until VC2 regulates |
-| agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one between VC2 and VC1), preset and hold |
+| agc | cells/agc.cir | VDD VSS ENDLY SI SQ VSET VMID VC1 VC2 VPRE VG4 IB | peak detectors and replica, OTA with loop zero, clamps (the high one halfway between VC2 and VC1, taken through followers), preset and hold |
 | outbuf | cells/outbuf.cir | VDD VSS INP INN VMID OUT ENDLY IB | differential to single-ended, gain 1, DC servo to VMID, shift that tracks a PMOS Vsg |
 | bias | cells/bias.cir | VDD VSS EN IBIAS VCM ENDLY ENB IBD1..IBD6 IBC1 IBC2 IBV IBT IBA IBO1 IBO2 IBS | cascode mirrors from 10 uA, delayed enable, supply monitor that restarts the delay after a dip |
 | roscoa | spice/roscoa.spice | VDD VSS EN IBIAS VMID VSET VTUNE OUTI OUTQ | the whole IP |
@@ -202,7 +202,7 @@ make records # the model bench at every corner, then the tuning curve and 2 ms s
 make layout  # the core's GDS and extracted netlist under build/layout
 make layout-png  # doc/core_layout.png from the built layout (KLayout's Python module)
 make test    # netlists from the schematics, pytest, signoff run, pending list
-make crossings  # block benches at the supply, temperature and passive crossings (not in CI)
+make crossings  # block benches at the crossings, the whole IP over VTUNE at the passive ones (not in CI)
 ```
 
 `make test` needs ngspice, xschem, Magic, OpenVAF, the sky130A kit under `PDK_ROOT` and `signoff`, the project's
@@ -216,5 +216,5 @@ not met yet are listed with their reasons in `signoff/pending`, which `make test
 - `doc/design_review.rst`: the review findings, their fixes and the rows that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/cpu_time.rst`: the CPU time of each bench.
-- `doc/crossings.rst`: the block benches at the crossings.
+- `doc/crossings.rst`: the block benches and the whole IP at the crossings.
 - `doc/tuning_curve.csv`, `doc/spectra_tt.csv`: the records of `make records`, on the model.
