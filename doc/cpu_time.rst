@@ -1,15 +1,15 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` on a fresh clone of commit f1001a8 (the core drawn and extracted, the other
-blocks as schematics, eight cores, no other simulation of ours beside it) took 6295 s of user time
-and 40 s of system time, that is 105.6 CPU-minutes, and 16 minutes 51 s of wall time. That is over
-the 100 CPU-minute budget by 5.6 minutes and within the 120 minutes that CI allows. It builds the
-netlists, the model and the layout, and runs ``signoff run`` on ``signoff/core.toml`` (DRC, LVS,
-extraction, the core bench and the fault F3, about 2.5 CPU-minutes, KLayout's DRC on one thread)
-and on ``signoff/roscoa.toml``. The table gives, for each bench of the second, the wall time from
-each run's first file to its last, added up over the runs of that bench. With one ngspice thread a
-run this is close to its CPU time.
+The whole ``.ci/run`` on a fresh clone of commit 03b9896 (the core drawn and extracted, the other
+blocks as schematics, eight cores, no other simulation of ours beside it) took 10635 s of user
+time and 85 s of system time, that is 178.7 CPU-minutes, and 30 minutes 37 s of wall time. That
+is over the 120 CPU-minute budget. It builds the netlists, the model and the layout, and runs
+``signoff run`` on ``signoff/core.toml`` (DRC, LVS, extraction, the core bench and the fault F3,
+about 3 CPU-minutes, KLayout's DRC on one thread), on ``signoff/crossings.toml`` (the ends bench
+at four crossings, 584 s) and on ``signoff/roscoa.toml``. The table gives, for each bench of the
+last, the wall time from each run's first file to its last, added up over the runs of that bench.
+With one ngspice thread a run this is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -19,36 +19,49 @@ run this is close to its CPU time.
      - seconds, summed
    * - mc
      - 30 samples at tt, 80 us each
-     - 1528
+     - 2653
    * - bands
      - 5 corners, two 40 us searches and two 120 us settled runs each
-     - 1230
-   * - osc
-     - 5 corners, 120 + 100 + 70 us
-     - 804
+     - 2259
    * - model
      - 5 corners: the quad, tune, agc, outbuf and coa block runs, the whole IP's operating
        point, 80 + 55 + 60 us of the whole IP and the same on the model
-     - 767
+     - 1161
    * - restart
      - 5 corners, two 90 us runs
-     - 613
-   * - coa
-     - 5 corners, AC, two DC points and a distortion transient
-     - 283
+     - 1066
+   * - osc
+     - 5 corners, 120 + 100 + 70 us
+     - 1034
    * - start
      - 5 corners, 20 us after EN and a 60 us supply ramp
-     - 246
+     - 351
+   * - coa
+     - 5 corners, AC, two DC points and a distortion transient
+     - 335
    * - stab
      - 5 corners, one operating point and 38 ac runs each
-     - 204
+     - 254
    * - agc, outbuf, tune, quad
      - 5 corners each
-     - 57
+     - 66
    * - faults (F1, F2)
      - the netlists and layout rebuilt and the coa bench at 5 corners with F1; the stab bench
        at 5 corners with F2
-     - 100 (wall, in parallel)
+     - 163 (wall, in parallel)
+
+Every bench of the whole IP took 1.3 to 1.8 times as long as in the run of f1001a8 below,
+which met 120 minutes with 105.6. The clamp change of 42de67d does not explain it: the osc bench
+at tt, run side by side on the circuits of 03b9896 and of 0aad65d (before the change, the
+circuit of f1001a8), took 297 and 304 s, where the same bench had taken 120 to 141 s in earlier
+runs. The host ran the same circuit about twice as slowly on this day; its load from outside
+these runs was not measured. The crossings configuration
+added 584 s, about 10 CPU-minutes, to this run.
+
+The whole ``.ci/run`` on a fresh clone of commit f1001a8 took 6295 s of user time and 40 s of
+system time, that is 105.6 CPU-minutes, and 16 minutes 51 s of wall time, with mc at 1528 s,
+bands 1230, osc 804, model 767, restart 613, coa 283, start 246, stab 204 and the small block
+benches 57.
 
 A second whole ``.ci/run`` on a fresh clone, of commit 55155a2 (the model bench's code reshaped,
 its fits unchanged), took 5988 s of user time and 38 s of system time, 100.4 CPU-minutes, and

@@ -47,7 +47,7 @@ Pins
      - in
      - 1.71
      - 1.89
-     - supply, 708 uA at tt (whole sign-off run of f1001a8, extracted IP)
+     - supply, 719 uA at tt (whole sign-off run of 03b9896, extracted IP)
    * - VSS
      - ground
      - in
@@ -138,8 +138,9 @@ The table gives every row of the specification and every row of the project's ow
 smallest, typical and largest value over the five corners (or the 30 mismatch samples), its
 limit, and where it comes from: ``extracted`` for runs on the drawn and extracted core,
 ``schematic`` for a block bench or the core's schematic pieces. Rows of ``signoff/core.toml``
-are the core alone. The run that made each figure is named in the note above the table. A row
-marked stretch gates nothing.
+are the core alone, and rows of ``signoff/crossings.toml`` are judged at the four crossings of
+passives against transistors (``crossings.rst``) instead of the five corners. The run that made
+each figure is named in the note above the table. A row marked stretch gates nothing.
 
 .. include:: datasheet_figures.rst
 
@@ -147,17 +148,17 @@ Rows not met
 ------------
 
 These rows stand in ``signoff/pending`` with their figures and reasons. The figures below are
-those of the whole sign-off run of f1001a8 (extracted IP, block benches on the schematic):
+those of the whole sign-off run of 03b9896 (extracted IP, block benches on the schematic):
 
-- ``thd_mismatch``: under mismatch at tt, 14 of 30 samples exceed 1% THD, up to 5.06%, nearly
+- ``thd_mismatch``: under mismatch at tt, 14 of 30 samples exceed 1% THD, up to 5.04%, nearly
   all HD2 of the core's differential nodes. The corners without mismatch stay within 0.77%.
 - ``quad_hd3``: 0.34 to 0.41% HD3 in one quad at 75 mV a side against its 0.2% share. The
   output THD at the corners still meets 1%.
 - ``coa_gain``: 22.3 to 29.6 dB at 1.25 and 1.4 MHz against the 46 dB budgeted. The phase lead
   in the integrator takes out the quadrature error that the gain was budgeted for.
-- ``model_agreement``: the Verilog-A model agrees with the transistors within 1.9% at tt,
+- ``model_agreement``: the Verilog-A model agrees with the transistors within 1.89% at tt,
   ss_cold, ss_hot and ff_cold, and runs up to 3.19% fast at ff_hot (see Model below).
-- ``quadrature_mismatch_2deg`` (stretch): -3.91 to 3.81 deg, mean +- 3 sigma, against 2 deg.
+- ``quadrature_mismatch_2deg`` (stretch): -3.85 to 3.73 deg, mean +- 3 sigma, against 2 deg.
 
 Typical curves
 --------------
@@ -208,7 +209,7 @@ last on each COA carved out of the extracted core, and reads VCM from the whole 
 operating point. It prints the fitted parameters as ``fit_*`` figures and the worst frequency
 error against short transistor runs at VTUNE = 0.4, 1.0 and 1.6 V as ``f_err_pct``.
 
-The fitted parameters at each corner, from the whole sign-off run of commit f1001a8 (model
+The fitted parameters at each corner, from the whole sign-off run of commit 03b9896 (model
 bench, block runs on the schematic cells, COAs and wiring from the extracted core):
 
 .. list-table::
@@ -222,10 +223,10 @@ bench, block runs on the schematic cells, COAs and wiring from the extracted cor
      - ff_cold
    * - ``f_err_pct``, worst of 0.4, 1.0, 1.6 V (%)
      - 1.17
-     - 1.90
+     - 1.89
      - 3.19
      - 1.63
-     - 0.91
+     - 0.92
    * - COA1 gain at 1.25 MHz (dB)
      - 22.96
      - 20.25

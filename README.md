@@ -35,7 +35,7 @@ gain and the drawn core's wiring take away. A supply monitor restarts the delaye
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/roscoa.toml` that `.ci/run` made on
-a fresh clone of commit f1001a8 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
+a fresh clone of commit 03b9896 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
 kit's combined models. The core is simulated as drawn and extracted (`layout/extract.tcl`), the
 other blocks as schematics, except in the stab bench, which rebuilds the core from its schematic
 pieces to cut its loops, and in the block benches (quad, coa, tune, outbuf, agc). Each row gives
@@ -53,32 +53,32 @@ resistor).
 | `quadrature` | -3 to 3 deg | -1.13 deg (ss_hot) | yes | 0.21 deg |
 | `thd`, worse output | at most 1% | 0.77% (ff_cold) | yes | 0.56% |
 | `amplitude`, worse output | 120 to 180 mV | 135.4 mV (ss_cold) | yes | 140.1 mV |
-| `supply` | at most 800 uA | 708 uA (tt) | yes | 708 uA |
-| `startup_amplitude` (stretch) | at most 30 us | 24.6 us (ss_cold) | yes | 25.0 us |
+| `supply` | at most 800 uA | 719 uA (tt) | yes | 708 uA |
+| `startup_amplitude` (stretch) | at most 30 us | 24.9 us (ss_cold) | yes | 25.0 us |
 | `stability`, worst loop (schematic pieces) | at least 45 deg | 54.6 deg (ff_cold) | yes | 54.6 deg |
 | `agc_settled` | at most 2% | 0.07% (ff_cold) | yes | 0.07% |
-| `startup` | at most 10 us | 3.32 us (ss_hot) | yes | 3.34 us |
+| `startup` | at most 10 us | 3.49 us (ss_hot) | yes | 3.34 us |
 | `startup_oscillation` | at most 50 us | 21.6 us (ss_cold) | yes | 23.1 us |
 | `restart_toggle`, EN low 5 us | at most 50 us | 20.7 us (ss_hot) | yes | 23.9 us |
-| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 19.4 us (ss_hot) | yes | 23.1 us |
-| `core_window`, core nodes from VCM in a start | at most 175 mV | 162.1 mV (tt) | yes | 142.2 mV |
-| `tune_startup`, fall of VC1 | at most 100 mV | 10.9 mV (ss_hot) | yes | 10.8 mV |
+| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 19.5 us (ss_hot) | yes | 23.1 us |
+| `core_window`, core nodes from VCM in a start | at most 175 mV | 162.2 mV (ff_hot) | yes | 142.2 mV |
+| `tune_startup`, fall of VC1 | at most 100 mV | 11.0 mV (ss_hot) | yes | 10.8 mV |
 | `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 133.7 mV (ss_cold) | yes | 139.0 mV |
 | `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.798 to 0.808, 1.247 to 1.258 MHz | yes | 0.787, 1.270 MHz |
 | `band_quadrature`, band ends | -3 to 3 deg | -1.27 deg (ss_hot) | yes | -1.21 deg |
 | `band_thd`, band ends | at most 1% | 0.92% (ss_cold) | yes | 0.68% |
 | `band_amplitude`, band ends | 120 to 180 mV | 135.0 mV (ss_cold) | yes | 140.0 mV |
-| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.91 to 3.81 deg | yes | -1.76 to 1.48 deg |
-| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.91 to 3.81 deg | no | -1.76 to 1.48 deg |
-| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -8.7 to 9.1 mV, -13.7 to 10.8 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
-| `mc_amplitude` | 120 to 180 mV | 122.2 to 176.3 mV | yes | 121.0 to 166.6 mV |
-| `thd_mismatch`, worse output | at most 1% | 0.45 to 5.06%, 14 of 30 above 1% (13 in an earlier run) | no | 0.25 to 1.98% |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.85 to 3.73 deg | yes | -1.76 to 1.48 deg |
+| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.85 to 3.73 deg | no | -1.76 to 1.48 deg |
+| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -12.2 to 12.3 mV, -11.2 to 9.8 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
+| `mc_amplitude` | 120 to 180 mV | 122.9 to 175.9 mV | yes | 121.0 to 166.6 mV |
+| `thd_mismatch`, worse output | at most 1% | 0.57 to 5.04%, 14 of 30 above 1% | no | 0.25 to 1.98% |
 | `coa_gain` (block bench) | at least 46 dB | 22.3 dB (ss_cold) | no | same |
 | `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes | same |
 | `quad_hd3` (block bench) | at most 0.2% | 0.41% (ss_cold) | no | same |
 | `outbuf_thd`, `outbuf_gain` (block bench) | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes | same |
-| `agc_amplitude`, `agc_ripple` (block bench) | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.24 mV | yes | same |
-| `model_agreement`, Verilog-A model against the IP | at most 3% | 3.19% (ff_hot); 0.91 to 1.90% elsewhere | no | not run |
+| `agc_amplitude`, `agc_ripple` (block bench) | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.26 mV | yes | same |
+| `model_agreement`, Verilog-A model against the IP | at most 3% | 3.19% (ff_hot); 0.92 to 1.89% elsewhere | no | not run |
 
 `signoff run signoff/core.toml` in the same CI run passed DRC, LVS, extraction, its
 `core_supply` row (the core at its operating point, at most 570 uA) and the fault F3, and ended
@@ -106,12 +106,21 @@ against 22.96 dB, and a unity-gain frequency of 16.6 against 17.8 MHz (hand run 
 commit c14f8ed with the F1 patch). The tuning curve at every corner and 2 ms spectra at tt come
 from the model (`make records`), and `doc/datasheet.rst` gives every figure with its source.
 
-The whole `.ci/run` took 105.6 CPU-minutes (6295 s of user time and 40 s of system time) and
-17 minutes of wall time on eight cores, with no other simulation of ours beside it: the model bench took 12.8 and the
-fault F1 about 5 of them, and the run is 5.6 minutes over the 100 CPU-minute budget
-(`doc/cpu_time.rst`). `signoff/pending` lists every open row with its figures, and
-`doc/crossings.rst` the block benches at the crossings of supply, temperature and passives,
-run before the core was drawn.
+`signoff run signoff/crossings.toml` in the same CI run ended SIGNOFF PASS: with slow
+transistors and low passives and with fast transistors and high passives, each at -20 and 85 C,
+the whole IP regulates at VTUNE = 0.4 V (137.2 to 165.6 mV on the worse output) and at 1.6 V
+(142.4 to 163.1 mV), the core as drawn and extracted. For that the agc's high clamp compares VG4
+with a point halfway between VC1 and VC2 taken through matched followers, because with fast
+transistors and high passives VC1 - VC2 is only 37 mV at 0.4 V (`doc/failures.rst`).
+`doc/crossings.rst` gives the whole IP over VTUNE and the block benches at the crossings.
+
+The whole `.ci/run` took 178.7 CPU-minutes (10635 s of user time and 85 s of system time) and
+31 minutes of wall time on eight cores, with no other simulation of ours beside it, which is
+over the 120 CPU-minute budget. The crossings configuration took about 10 of them. The osc bench
+at tt took the same 5 minutes on the circuit of 03b9896 and on that of 0aad65d, before the
+clamp change, run side by side, against 120 to 140 s in earlier runs, so most of the rise is the host's
+speed on this day (`doc/cpu_time.rst`). `signoff/pending` lists every open row
+with its figures.
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
 
