@@ -10,14 +10,14 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def rows(config):
-    """Every [[spec]] of a configuration and of the files it includes, in their order."""
+def entries(config, key):
+    """Every [[key]] entry of a configuration and of the files it includes, in their order."""
     with open(os.path.join(ROOT, config), "rb") as handle:
         data = tomllib.load(handle)
     found = []
     for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        found += rows(included)
-    return found + data.get("spec", [])
+        found += entries(included, key)
+    return found + data.get(key, [])
 
 
 def values(path):
@@ -50,10 +50,11 @@ def table(pairs, run):
              "     - source"]
     for config, folder in pairs:
         measured = values(os.path.join(folder, "spec", "values.csv"))
-        for row in rows(config):
+        corners = {corner["name"] for corner in entries(config, "corner")}
+        for row in entries(config, "spec"):
             name = row["name"]
             found = measured.get(name, [])
-            samples = [(where, value) for where, value, _ in found if where not in CORNERS]
+            samples = [(where, value) for where, value, _ in found if where not in corners]
             every = [value for _, value, _ in found]
             if samples and any("3sigma" in where for where, _ in samples):
                 typical, where = sum(every) / len(every), "mean +- 3 sigma of 30 mismatch samples at tt"
@@ -72,9 +73,6 @@ def table(pairs, run):
                       ""] + lines) + "\n"
 
 
-# the specification's corners and the passive crossings of signoff/crossings.toml
-CORNERS = {"tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold",
-           "ss_cold_low_rc", "ss_hot_low_rc", "ff_cold_high_rc", "ff_hot_high_rc"}
 # benches of the whole IP, whose core is the drawn and extracted one
 WHOLE_IP = {"osc", "bands", "restart", "start", "mc", "ends"}
 
