@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem-home
 XSCHEMRC    := $(BUILD)/xschemrc
 
-.PHONY: all netlist schematics check-schematics model layout layout-png sim crossings records test pytest signoff pending clean
+.PHONY: all netlist schematics check-schematics model layout layout-png wireloads check-wireloads sim crossings records test pytest signoff pending clean
 
 all: netlist
 
@@ -85,6 +85,24 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout-png: $(BUILD)/layout/core.gds
 	$(PYTHON_KLAYOUT) tools/plot_layout.py $< doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
+# WIRE LOADS
+# The core's schematic carries the estimated wire loads of the drawn core: tools/wireloads.py writes
+# them from the extraction into spice/core.spice, spice/coa.spice, cells/servo.cir and the
+# doccii and cmfb schematics, and they are committed. make wireloads rewrites them after a change
+# to the layout; make check-wireloads fails while they differ from what the layout gives.
+WIRE_FILES := spice/core.spice spice/coa.spice cells/servo.cir cells/doccii.sch cells/cmfb.sch
+
+wireloads: layout
+	$(PYTHON) tools/wireloads.py $(BUILD)/layout/core_ext.spice layout/core.tcl
+	$(MAKE) schematics
+
+check-wireloads: layout
+	rm -rf $(BUILD)/wirecheck && mkdir -p $(BUILD)/wirecheck/spice $(BUILD)/wirecheck/cells
+	for file in $(WIRE_FILES); do cp $$file $(BUILD)/wirecheck/$$file; done
+	$(PYTHON) tools/wireloads.py $(BUILD)/layout/core_ext.spice layout/core.tcl --root $(BUILD)/wirecheck
+	for file in $(WIRE_FILES); do \
+	  cmp -s $$file $(BUILD)/wirecheck/$$file || { echo "$$file: wire loads stale: run make wireloads"; exit 1; }; done
+
 # SIMULATION
 # the osc bench at tt through the sign-off tool's designing command, then the datasheet plots
 sim: netlist
@@ -155,7 +173,7 @@ signoff: netlist model layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: netlist pytest signoff pending
+test: netlist check-wireloads pytest signoff pending
 
 clean:
 	rm -rf $(BUILD)

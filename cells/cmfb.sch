@@ -80,8 +80,6 @@ N 870 -60 1220 -60 {lab=ON}
 N 520 -220 520 -280 {lab=REF}
 N 520 -280 430 -280 {lab=REF}
 C {iopin.sym} 430 -280 0 1 {name=p5 lab=REF}
-C {capa.sym} 745 -190 0 0 {name=Cwire_REF m=1 value=5f}
-C {lab_pin.sym} 745 -160 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 1070 -220 1070 -260 {lab=REF}
 N 1070 -260 1430 -260 {lab=REF}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 -400 0 0 {name=MIN L=1 W=4 nf=8 mult=1 body=VDD model=pfet_01v8_lvt spiceprefix=X}
@@ -173,3 +171,86 @@ C {lab_pin.sym} 3320 -60 0 1 {name=l16 sig_type=std_logic lab=VSS}
 N 3170 -120 2290 -120 {lab=YB}
 N 2290 -120 2290 -200 {lab=YB}
 N 2290 -200 2330 -200 {lab=YB}
+T {WIRE LOADS: written by tools/wireloads.py (make wireloads) from the drawn core's extraction,
+the estimated wire loads of the schematic, kept out of LVS; generated, not drawn by hand} -200 480 0 0 0.4 0.4 {}
+C {capa.sym} -200 680 0 0 {name=Cwire_AM m=1 value=20f}
+C {lab_pin.sym} -200 650 0 0 {name=lw1 sig_type=std_logic lab=AM}
+C {lab_pin.sym} -200 710 0 0 {name=lw2 sig_type=std_logic lab=VSS}
+C {capa.sym} 50 680 0 0 {name=Cwire_AT m=1 value=25f}
+C {lab_pin.sym} 50 650 0 0 {name=lw3 sig_type=std_logic lab=AT}
+C {lab_pin.sym} 50 710 0 0 {name=lw4 sig_type=std_logic lab=VSS}
+C {capa.sym} 300 680 0 0 {name=Cwire_C m=1 value=30f}
+C {lab_pin.sym} 300 650 0 0 {name=lw5 sig_type=std_logic lab=C}
+C {lab_pin.sym} 300 710 0 0 {name=lw6 sig_type=std_logic lab=VSS}
+C {capa.sym} 550 680 0 0 {name=Cwire_CZ m=1 value=94f}
+C {lab_pin.sym} 550 650 0 0 {name=lw7 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} 550 710 0 0 {name=lw8 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 680 0 0 {name=Cwire_RD m=1 value=12f}
+C {lab_pin.sym} 800 650 0 0 {name=lw9 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 800 710 0 0 {name=lw10 sig_type=std_logic lab=VSS}
+C {capa.sym} 1050 680 0 0 {name=Cwire_RN m=1 value=15f}
+C {lab_pin.sym} 1050 650 0 0 {name=lw11 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1050 710 0 0 {name=lw12 sig_type=std_logic lab=VSS}
+C {capa.sym} 1300 680 0 0 {name=Cwire_RS m=1 value=42f}
+C {lab_pin.sym} 1300 650 0 0 {name=lw13 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1300 710 0 0 {name=lw14 sig_type=std_logic lab=VSS}
+C {capa.sym} 1550 680 0 0 {name=Cwire_RX m=1 value=33f}
+C {lab_pin.sym} 1550 650 0 0 {name=lw15 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 1550 710 0 0 {name=lw16 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 680 0 0 {name=Cwire_S m=1 value=23f}
+C {lab_pin.sym} 1800 650 0 0 {name=lw17 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1800 710 0 0 {name=lw18 sig_type=std_logic lab=VSS}
+C {capa.sym} 2050 680 0 0 {name=Cwire_T m=1 value=60f}
+C {lab_pin.sym} 2050 650 0 0 {name=lw19 sig_type=std_logic lab=T}
+C {lab_pin.sym} 2050 710 0 0 {name=lw20 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 880 0 0 {name=Cwire_AM_RX m=1 value=14f}
+C {lab_pin.sym} -200 850 0 0 {name=lw21 sig_type=std_logic lab=AM}
+C {lab_pin.sym} -200 910 0 0 {name=lw22 sig_type=std_logic lab=RX}
+C {capa.sym} 50 880 0 0 {name=Cwire_AM_YB m=1 value=10f}
+C {lab_pin.sym} 50 850 0 0 {name=lw23 sig_type=std_logic lab=AM}
+C {lab_pin.sym} 50 910 0 0 {name=lw24 sig_type=std_logic lab=YB}
+C {capa.sym} 300 880 0 0 {name=Cwire_AT_RX m=1 value=6f}
+C {lab_pin.sym} 300 850 0 0 {name=lw25 sig_type=std_logic lab=AT}
+C {lab_pin.sym} 300 910 0 0 {name=lw26 sig_type=std_logic lab=RX}
+C {capa.sym} 550 880 0 0 {name=Cwire_C_CZ m=1 value=9f}
+C {lab_pin.sym} 550 850 0 0 {name=lw27 sig_type=std_logic lab=C}
+C {lab_pin.sym} 550 910 0 0 {name=lw28 sig_type=std_logic lab=CZ}
+C {capa.sym} 800 880 0 0 {name=Cwire_C_ON m=1 value=13f}
+C {lab_pin.sym} 800 850 0 0 {name=lw29 sig_type=std_logic lab=C}
+C {lab_pin.sym} 800 910 0 0 {name=lw30 sig_type=std_logic lab=ON}
+C {capa.sym} 1050 880 0 0 {name=Cwire_C_OP m=1 value=15f}
+C {lab_pin.sym} 1050 850 0 0 {name=lw31 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1050 910 0 0 {name=lw32 sig_type=std_logic lab=OP}
+C {capa.sym} 1300 880 0 0 {name=Cwire_C_REF m=1 value=11f}
+C {lab_pin.sym} 1300 850 0 0 {name=lw33 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1300 910 0 0 {name=lw34 sig_type=std_logic lab=REF}
+C {capa.sym} 1550 880 0 0 {name=Cwire_C_S m=1 value=19f}
+C {lab_pin.sym} 1550 850 0 0 {name=lw35 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1550 910 0 0 {name=lw36 sig_type=std_logic lab=S}
+C {capa.sym} 1800 880 0 0 {name=Cwire_C_VCM m=1 value=12f}
+C {lab_pin.sym} 1800 850 0 0 {name=lw37 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1800 910 0 0 {name=lw38 sig_type=std_logic lab=VCM}
+C {capa.sym} 2050 880 0 0 {name=Cwire_IB_T m=1 value=19f}
+C {lab_pin.sym} 2050 850 0 0 {name=lw39 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2050 910 0 0 {name=lw40 sig_type=std_logic lab=T}
+C {capa.sym} -200 1080 0 0 {name=Cwire_ON_RD m=1 value=11f}
+C {lab_pin.sym} -200 1050 0 0 {name=lw41 sig_type=std_logic lab=ON}
+C {lab_pin.sym} -200 1110 0 0 {name=lw42 sig_type=std_logic lab=RD}
+C {capa.sym} 50 1080 0 0 {name=Cwire_RD_RN m=1 value=7f}
+C {lab_pin.sym} 50 1050 0 0 {name=lw43 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 50 1110 0 0 {name=lw44 sig_type=std_logic lab=RN}
+C {capa.sym} 300 1080 0 0 {name=Cwire_RD_RS m=1 value=16f}
+C {lab_pin.sym} 300 1050 0 0 {name=lw45 sig_type=std_logic lab=RD}
+C {lab_pin.sym} 300 1110 0 0 {name=lw46 sig_type=std_logic lab=RS}
+C {capa.sym} 550 1080 0 0 {name=Cwire_REF_S m=1 value=14f}
+C {lab_pin.sym} 550 1050 0 0 {name=lw47 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 550 1110 0 0 {name=lw48 sig_type=std_logic lab=S}
+C {capa.sym} 800 1080 0 0 {name=Cwire_RN_RS m=1 value=12f}
+C {lab_pin.sym} 800 1050 0 0 {name=lw49 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 800 1110 0 0 {name=lw50 sig_type=std_logic lab=RS}
+C {capa.sym} 1050 1080 0 0 {name=Cwire_RN_RX m=1 value=16f}
+C {lab_pin.sym} 1050 1050 0 0 {name=lw51 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1050 1110 0 0 {name=lw52 sig_type=std_logic lab=RX}
+C {capa.sym} 1300 1080 0 0 {name=Cwire_S_T m=1 value=14f}
+C {lab_pin.sym} 1300 1050 0 0 {name=lw53 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1300 1110 0 0 {name=lw54 sig_type=std_logic lab=T}

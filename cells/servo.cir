@@ -65,4 +65,69 @@ XMQ5 DQR DQR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=2.5 nf=5 ad='int((nf+1)/
 XMQ6 MQ DQR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMQ7 MQ MQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMQ8 TRIM1 MQ VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* WIRE LOADS
+* written by tools/wireloads.py (make wireloads) from the drawn core's extraction: the
+* estimated wire loads of the schematic, kept out of LVS; generated, not typed
+Cwire_DIL DIL VSS 70f
+Cwire_DIR DIR VSS 67f
+Cwire_DQL DQL VSS 72f
+Cwire_DQR DQR VSS 68f
+Cwire_FI1 FI1 VSS 11f
+Cwire_FI2 FI2 VSS 11f
+Cwire_FIN FIN VSS 39f
+Cwire_FIP FIP VSS 32f
+Cwire_FQ1 FQ1 VSS 10f
+Cwire_FQ2 FQ2 VSS 15f
+Cwire_FQN FQN VSS 33f
+Cwire_FQP FQP VSS 27f
+Cwire_FS FS VSS 34f
+Cwire_MI MI VSS 36f
+Cwire_MQ MQ VSS 44f
+Cwire_THI THI VSS 16f
+Cwire_THQ THQ VSS 21f
+Cwire_TI TI VSS 15f
+Cwire_TQ TQ VSS 18f
+Cwire_DIL_DIR DIL DIR 32f
+Cwire_DIL_FQN DIL FQN 7f
+Cwire_DIL_THQ DIL THQ 15f
+Cwire_DIL_V2N DIL V2N 14f
+Cwire_DIR_MI DIR MI 8f
+Cwire_DIR_TRIM2 DIR TRIM2 10f
+Cwire_DIR_V2N DIR V2N 14f
+Cwire_DIR_V2P DIR V2P 14f
+Cwire_DQL_DQR DQL DQR 33f
+Cwire_DQL_MI DQL MI 8f
+Cwire_DQL_V1N DQL V1N 14f
+Cwire_DQL_V2P DQL V2P 13f
+Cwire_DQR_MQ DQR MQ 8f
+Cwire_DQR_TRIM1 DQR TRIM1 10f
+Cwire_DQR_V1N DQR V1N 13f
+Cwire_DQR_V1P DQR V1P 14f
+Cwire_ENDLY_FS ENDLY FS 18f
+Cwire_ENDLY_THI ENDLY THI 17f
+Cwire_FI1_FIP FI1 FIP 21f
+Cwire_FI1_V1P FI1 V1P 20f
+Cwire_FI2_FIN FI2 FIN 16f
+Cwire_FI2_V1N FI2 V1N 15f
+Cwire_FIN_FIP FIN FIP 58f
+Cwire_FIN_FQP FIN FQP 12f
+Cwire_FIN_V2N FIN V2N 11f
+Cwire_FIP_V1N FIP V1N 17f
+Cwire_FIP_V1P FIP V1P 11f
+Cwire_FQ1_FQP FQ1 FQP 11f
+Cwire_FQ1_V2N FQ1 V2N 9f
+Cwire_FQ2_FQN FQ2 FQN 6f
+Cwire_FQN_FQP FQN FQP 55f
+Cwire_FQN_MI FQN MI 8f
+Cwire_FQP_V2P FQP V2P 7f
+Cwire_FS_THI FS THI 22f
+Cwire_FS_TQ FS TQ 25f
+Cwire_IB_TI IB TI 20f
+Cwire_MI_TRIM2 MI TRIM2 15f
+Cwire_MQ_TI MQ TI 7f
+Cwire_MQ_TRIM1 MQ TRIM1 12f
+Cwire_THI_THQ THI THQ 38f
+Cwire_THQ_TI THQ TI 13f
+Cwire_TI_TQ TI TQ 36f
 .ends

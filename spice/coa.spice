@@ -38,4 +38,35 @@ XCC GZ VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 * COMMON MODE
 * REF is the output common mode as the cmfb senses it
 XCM VDD VSS OP ON VCM YB REF IB4 cmfb
+
+* WIRE LOADS
+* written by tools/wireloads.py (make wireloads) from the drawn core's extraction: the
+* estimated wire loads of the schematic, kept out of LVS; generated, not typed
+Cwire_G G VSS 331f
+Cwire_GZ GZ VSS 73f
+Cwire_REF REF VSS 29f
+Cwire_TRIMC TRIMC VSS 25f
+Cwire_X3 X3 VSS 67f
+Cwire_X3R X3R VSS 78f
+Cwire_YB YB VSS 317f
+Cwire_G_GZ G GZ 15f
+Cwire_G_N G N 6f
+Cwire_G_X3 G X3 16f
+Cwire_G_YB G YB 22f
+Cwire_GZ_TRIMC GZ TRIMC 9f
+Cwire_GZ_X3R GZ X3R 6f
+Cwire_IB1_YB IB1 YB 8f
+Cwire_IB2_YB IB2 YB 8f
+Cwire_IB3_YB IB3 YB 8f
+Cwire_ON_REF ON REF 19f
+Cwire_ON_YB ON YB 5f
+Cwire_OP_REF OP REF 19f
+Cwire_P_YB P YB 5f
+Cwire_REF_YB REF YB 9f
+Cwire_RST_X3 RST X3 18f
+Cwire_RST_YB RST YB 48f
+Cwire_TRIM_YB TRIM YB 29f
+Cwire_TRIMC_YB TRIMC YB 259f
+Cwire_X3_X3R X3 X3R 42f
+Cwire_X3R_YB X3R YB 6f
 .ends

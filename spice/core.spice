@@ -60,4 +60,88 @@ XMS2 V2P HB V2N VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad='int((nf+1)/2) 
 XCKP KICK P1 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
 XCKN VSS N1 sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=1 m=1
 
+
+* WIRE LOADS
+* written by tools/wireloads.py (make wireloads) from the drawn core's extraction: the
+* estimated wire loads of the schematic, kept out of LVS; generated, not typed
+Cwire_HB HB VSS 16f
+Cwire_IBC1 IBC1 VSS 104f
+Cwire_IBC2 IBC2 VSS 101f
+Cwire_IBD1 IBD1 VSS 38f
+Cwire_IBD2 IBD2 VSS 48f
+Cwire_IBD3 IBD3 VSS 73f
+Cwire_IBD4 IBD4 VSS 40f
+Cwire_IBD5 IBD5 VSS 51f
+Cwire_IBD6 IBD6 VSS 64f
+Cwire_IBS IBS VSS 195f
+Cwire_KICK KICK VSS 164f
+Cwire_N1 N1 VSS 227f
+Cwire_N2 N2 VSS 172f
+Cwire_N2Z N2Z VSS 43f
+Cwire_P1 P1 VSS 242f
+Cwire_P2 P2 VSS 173f
+Cwire_P2Z P2Z VSS 32f
+Cwire_RST RST VSS 54f
+Cwire_TRIM1 TRIM1 VSS 196f
+Cwire_TRIM2 TRIM2 VSS 200f
+Cwire_V1N V1N VSS 327f
+Cwire_V1P V1P VSS 351f
+Cwire_V2N V2N VSS 306f
+Cwire_V2P V2P VSS 310f
+Cwire_VC1 VC1 VSS 78f
+Cwire_VC2 VC2 VSS 68f
+Cwire_VCM VCM VSS 115f
+Cwire_VG4 VG4 VSS 74f
+Cwire_HB_KICK HB KICK 14f
+Cwire_IBC1_IBC2 IBC1 IBC2 43f
+Cwire_IBC1_IBD6 IBC1 IBD6 33f
+Cwire_IBC2_IBS IBC2 IBS 43f
+Cwire_IBD1_IBD2 IBD1 IBD2 10f
+Cwire_IBD1_VG4 IBD1 VG4 10f
+Cwire_IBD2_IBD3 IBD2 IBD3 22f
+Cwire_IBD2_VG4 IBD2 VG4 6f
+Cwire_IBD3_IBD4 IBD3 IBD4 10f
+Cwire_IBD3_IBD5 IBD3 IBD5 6f
+Cwire_IBD4_IBD5 IBD4 IBD5 10f
+Cwire_IBD5_IBD6 IBD5 IBD6 22f
+Cwire_IBS_KICK IBS KICK 14f
+Cwire_IBS_RST IBS RST 5f
+Cwire_KICK_RST KICK RST 5f
+Cwire_KICK_TRIM2 KICK TRIM2 9f
+Cwire_KICK_V1P KICK V1P 7f
+Cwire_N1_P1 N1 P1 47f
+Cwire_N1_P2 N1 P2 9f
+Cwire_N1_P2Z N1 P2Z 7f
+Cwire_N1_TRIM1 N1 TRIM1 9f
+Cwire_N1_V1N N1 V1N 8f
+Cwire_N1_V1P N1 V1P 79f
+Cwire_N1_V2N N1 V2N 96f
+Cwire_N1_VC1 N1 VC1 11f
+Cwire_N2_P1 N2 P1 6f
+Cwire_N2_P2 N2 P2 19f
+Cwire_N2_P2Z N2 P2Z 8f
+Cwire_N2Z_P2Z N2Z P2Z 28f
+Cwire_N2Z_V2P N2Z V2P 78f
+Cwire_P1_V1N P1 V1N 79f
+Cwire_P1_V1P P1 V1P 11f
+Cwire_P1_V2N P1 V2N 26f
+Cwire_P1_V2P P1 V2P 101f
+Cwire_P2_V2P P2 V2P 7f
+Cwire_P2Z_V2N P2Z V2N 84f
+Cwire_RST_TRIM1 RST TRIM1 16f
+Cwire_RST_TRIM2 RST TRIM2 16f
+Cwire_TRIM1_TRIM2 TRIM1 TRIM2 10f
+Cwire_TRIM1_V2N TRIM1 V2N 8f
+Cwire_V1N_V1P V1N V1P 111f
+Cwire_V1N_V2N V1N V2N 7f
+Cwire_V1N_V2P V1N V2P 26f
+Cwire_V1N_VCM V1N VCM 6f
+Cwire_V1P_V2P V1P V2P 7f
+Cwire_V1P_VCM V1P VCM 9f
+Cwire_V2N_V2P V2N V2P 92f
+Cwire_V2P_VCM V2P VCM 9f
+Cwire_VC1_VC2 VC1 VC2 66f
+Cwire_VC1_VCM VC1 VCM 43f
+Cwire_VC1_VG4 VC1 VG4 7f
+Cwire_VC2_VG4 VC2 VG4 49f
 .ends core

@@ -184,6 +184,11 @@ The other leaf cells are described in `cells/NAME.cir` and typed out as xschem s
 symbols by `tools/cir2sch.py`. The build netlists every schematic with xschem into
 `build/netlist/NAME.spice`, and checks a typed-out cell against its description and a drawn
 cell's ports against the pin order of its symbol. The levels above are SPICE in `spice/`.
+The schematics carry the drawn core's wiring as estimated wire loads (`Cwire` capacitors):
+`tools/wireloads.py` writes each extracted net's capacitance into the schematic of the cell that
+owns it (spice/core.spice, spice/coa.spice, cells/servo.cir and the doccii and cmfb schematics), a
+cell's mean over its instances, with couplings of 5 fF and more kept. The netlist that LVS
+compares leaves them out.
 
 | block | file | ports | function |
 |---|---|---|---|
@@ -210,7 +215,8 @@ make model   # the Verilog-A model, compiled by OpenVAF into build/model/roscoa.
 make records # the model bench at every corner, then the tuning curve and 2 ms spectra on the model (not in CI)
 make layout  # the core's GDS and extracted netlist under build/layout
 make layout-png  # doc/core_layout.png from the built layout (KLayout's Python module)
-make test    # netlists from the schematics, pytest, signoff run, pending list
+make wireloads  # the schematics' estimated wire loads from the drawn core's extraction
+make test    # netlists from the schematics, wire loads checked against the layout, pytest, signoff run, pending list
 make crossings  # block benches at the crossings, the whole IP over VTUNE at the passive ones (not in CI)
 ```
 
