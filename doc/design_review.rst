@@ -392,3 +392,25 @@ Found by the first whole-IP runs at the crossings of passives against transistor
      - high
      - VG4's follower compared with a tap halfway between VC1's and VC2's followers.
      - ``crossing_amplitude_low``, ``crossing_amplitude_high``
+
+The schematic against the drawn core
+------------------------------------
+
+Found by the first mismatch run with every block on its schematic
+(``signoff/roscoa_schematic.toml``), not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The core's schematic had none of the drawn core's wiring: schematic quadrature under
+       mismatch -7.75 deg.
+     - high
+     - Each extracted net's capacitance in its cell's schematic (``tools/wireloads.py``).
+     - ``quadrature_mismatch_schematic``, ``make check-wireloads``

@@ -458,6 +458,25 @@ Figures in this section come from the extracted core (layout/core.tcl, layout/ex
   and band ends then spread from -0.8 to 1.7 deg, off centre by half a degree. Fix: the lead
   resistor from about 10.5 to 11.4 kohm (L = 12 um), which centres that spread and the mismatch
   mean on zero.
+- **Quadrature under mismatch at -7.75 deg on the schematic core (mean - 3 sigma, at most 4).**
+  The capacitor units, the lead and the hold had been centred on the extracted core, and the
+  core's schematic carried no estimate of its wiring: 30 samples at tt gave -6.84 to -3.41 deg,
+  mean -5.21, sigma 0.85, at 1.14 to 1.89 MHz (``signoff sim`` of the mc bench on
+  ``signoff/roscoa_schematic.toml`` at commit 0b9f656). Hand runs of the mc deck at tt without
+  mismatch: the schematic 1.492 MHz and -5.56 deg, the extracted core 1.150 MHz and -0.03 deg,
+  the extracted core without its capacitors 1.495 MHz and -5.49 deg, so the devices agree and the
+  wiring makes all of the difference. The wiring of the core's own nets alone (virtual grounds,
+  outputs, lead nodes, across the capacitors) gave 1.450 MHz and -5.59 deg; with the COA's inner
+  nets (gain node about 0.46 pF, the Y replica and trim nets) 1.238 MHz and -2.24 deg; the
+  conveyors' inner nets, 40 to 220 fF each with couplings among them, made up the rest, and put
+  to VSS without those couplings they left 1.190 MHz and -1.02 deg. Fix: ``tools/wireloads.py``
+  writes each extracted net's capacitance into the schematic of the cell that owns it (core,
+  COA, DOCCII, cmfb, servo), a cell's mean over its instances, couplings of 5 fF and more kept;
+  1.167 MHz and -0.46 deg at tt without mismatch, and 30 samples -3.35 to 3.25 deg, mean -0.05,
+  sigma 1.10 (signoff sim, mc bench, schematic configuration). Couplings kept from 10 fF gave
+  0.216% ``coa_thd`` at ff_cold (coa bench), from 5, 2 and 0 fF 0.182, 0.185 and 0.188%, and
+  the COA carved out of the extracted core 0.196 and 0.198% (its two COAs, hand runs of the
+  coa bench's distortion section): the coarser estimate was off, so the threshold is 5 fF.
 
 Verilog-A model
 ---------------
