@@ -53,22 +53,26 @@ XMB6 N A2O VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=8 nf=2 ad='int((nf+1)/2) * 
 Cwire_A2O A2O VSS 3f
 
 * TUNING CURRENT
-* Rt of 11 segments; with the 10 kohm source the core runs near 1.6 MHz at VTUNE = 1.6 V (tt)
-XRT1 VTUNE RT1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT4 RT3 RT4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT5 RT4 RT5 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT6 RT5 RT6 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT7 RT6 RT7 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT8 RT7 RT8 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT9 RT8 RT9 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT10 RT9 RT10 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-XRT11 RT10 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=50 mult=1 m=1
-* Ru of about Rt / 5.4 moves the zero of the law below ground, V0 near -0.08 V
-XRU1 AP RU1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34 mult=1 m=1
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34 mult=1 m=1
-XRU3 RU2 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34 mult=1 m=1
+* Rt of 11 segments sets G = (VTUNE - V0) / (Rt Vx): 0.42, 1 and 1.58 times G(1.0 V) at 0.4, 1.0
+* and 1.6 V (tt). Centred so that fast transistors with high passives reach 1.278 MHz at 1.6 V
+* (85 C) and slow ones with low passives stay at 0.768 MHz at 0.4 V (85 C), against 1.25 and 0.8
+* (ends bench at the passive crossings, extracted core)
+XRT1 VTUNE RT1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT4 RT3 RT4 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT5 RT4 RT5 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT6 RT5 RT6 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT7 RT6 RT7 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT8 RT7 RT8 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT9 RT8 RT9 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT10 RT9 RT10 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+XRT11 RT10 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=46.5 mult=1 m=1
+* Ru feeds Vx / Ru into N, so V0 = VCM (1 - Rt / (5 Ru)): Ru of Rt / 5 puts the zero of the law
+* near ground (-0.03 V fitted at tt), which spreads G further over VTUNE than Rt / 5.4 did
+XRU1 AP RU1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34.15 mult=1 m=1
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34.15 mult=1 m=1
+XRU3 RU2 N VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=34.15 mult=1 m=1
 
 * VC1 INTEGRATOR
 * an offset between N and P moves Gd by about 4% per mV, so the pair is large

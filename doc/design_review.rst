@@ -392,6 +392,11 @@ Found by the first whole-IP runs at the crossings of passives against transistor
      - high
      - VG4's follower compared with a tap halfway between VC1's and VC2's followers.
      - ``crossing_amplitude_low``, ``crossing_amplitude_high``
+   * - 44
+     - ff, high passives, VTUNE = 1.6 V: 1.237 MHz at 85 C against 1.25.
+     - medium
+     - Ru at Rt / 5, the law's zero near ground, wider span; Rt 7% shorter.
+     - ``crossing_tuning_high``, ``crossing_tuning_low``
 
 The schematic against the drawn core
 ------------------------------------

@@ -331,6 +331,17 @@ agc
   the failing one, and there it also restarts from a supply ramp, EN toggled and a supply dip
   at VTUNE = 0.4 V (hand runs of the start and restart decks: 29.6, 28.7 and 27.1 us to half
   amplitude).
+- **Top of the band short with fast transistors and high passives: 1.2497 MHz at -20 C and
+  1.2370 MHz at 85 C at VTUNE = 1.6 V, at least 1.25** (ends bench at the passive crossings,
+  ``signoff sim``, commit 5cadb94). High resistors lower the reference current through Rt and Ru,
+  high MIM raises C, and the law, with Ru at Rt / 5.4 and its zero V0 near -0.04 V, spread G
+  only 0.44 to 1.56 times G(1.0 V) over 0.4 to 1.6 V. The bottom had 2.5% of room, 0.780 MHz at
+  0.4 V with slow transistors and low passives at 85 C. Fix: Ru at Rt / 5 puts V0 near ground,
+  G 0.42 to 1.58 times G(1.0 V) at tt (tune bench). Rt of 11 x 47 um (from 50) with Ru of
+  3 x 34.5 um gave 1.2685 and 0.7615 MHz at the ends, 1.5% and 4.8% of room; Rt of 11 x 46.5 um
+  with Ru of 3 x 34.15 um raises the whole law about 1% more: 1.2782 MHz at 85 C, 1.2924 MHz at
+  -20 C and 0.768 MHz at 0.4 V, 85 C (ends bench at the crossings); tune_g_mid 17.3 to 21.05 uS
+  and tune_headroom at most 1.584 V (ff_hot) over the five corners.
 
 Benches
 -------

@@ -70,8 +70,8 @@ module roscoa(VDD, VSS, EN, IBIAS, VMID, VSET, VTUNE, OUTI, OUTQ);
     electrical trim1, trim2;            // offset servo, the trim in series with each COA's N input
 
     // TUNING LAW
-    parameter real v0 = -0.08;          // V, G = (VTUNE - V0) / (Rt Vx)
-    parameter real rt = 580e3 from (0:inf);  // ohm, with the source
+    parameter real v0 = -0.03;          // V, G = (VTUNE - V0) / (Rt Vx)
+    parameter real rt = 546e3 from (0:inf);  // ohm, with the source
     parameter real vcm_ratio = 0.5556;  // VCM / VMID
     parameter real vc2 = 1.3;           // V, lower gate of R1 and R3 with VCM at vcm_tune
     parameter real vcm_tune = 0.5;      // V
