@@ -90,13 +90,13 @@ Pins
      - out
      - VMID - 0.18
      - VMID + 0.18
-     - in-phase output, 150 mV peak about VMID
+     - in-phase output, 150 mV peak about VMID; needs 2 pF to VSS (see Integration)
    * - OUTQ
      - analog
      - out
      - VMID - 0.18
      - VMID + 0.18
-     - quadrature output, lags OUTI by 90 deg
+     - quadrature output, lags OUTI by 90 deg; needs 2 pF to VSS (see Integration)
 
 Conditions
 ----------
@@ -308,12 +308,15 @@ Integration
   as in the benches, is enough. The core's common mode is 5/9 VMID.
 - **VSET** sets the amplitude against VMID: the regulated peak of the larger output is about
   VSET - VMID. Drive it from VMID plus 150 mV through up to 10 kohm.
-- **VTUNE** adds its source resistance to Rt (about 590 kohm), so 10 kohm of source lowers the
-  frequency by about 1.7%. Keep it within 0.4 to 1.6 V. A step of VTUNE while running moves the
+- **VTUNE** drives Rt, which carries only part of the reference current (Ru feeds the rest from
+  the tune cell's AP node), so its source resistance moves the frequency by less than its share
+  of Rt. Every figure here is with the benches' 10 kohm of source. Keep it within 0.4 to 1.6 V. A step of VTUNE while running moves the
   amplitude for a while; no bench characterises it yet.
 - **IBIAS** takes 10 uA into the pin from a current source; every bias scales with it.
-- **Loads.** Each output drives 2 pF in the benches. The buffers servo their DC level to VMID,
-  and their offset under mismatch stays within 15 mV, mean + 3 sigma.
+- **Loads.** Each output needs 2 pF to VSS: that is the load on which the output buffers'
+  stability is shown (stab and outbuf benches), and every bench runs with it. With no load the
+  buffers ring. The buffers servo their DC level to VMID, and their offset under mismatch stays
+  within 15 mV, mean + 3 sigma.
 - **Start-up excursion.** For the first 8 us after EN each output swings from ground to about
   0.85 V above VMID before it settles at VMID (start-up plot above). A load that must not see
   this should be switched in after the delayed enable.

@@ -51,6 +51,7 @@ def table(pairs, run):
     for config, folder in pairs:
         measured = values(os.path.join(folder, "spec", "values.csv"))
         corners = {corner["name"] for corner in entries(config, "corner")}
+        drawn = any(cell.get("name") == "core" and cell.get("extracted") for cell in entries(config, "cell"))
         for row in entries(config, "spec"):
             name = row["name"]
             found = measured.get(name, [])
@@ -63,7 +64,7 @@ def table(pairs, run):
             else:
                 typical = next((value for where, value, _ in found if where == "tt"), None)
                 where = f"{len(found)} corners" if len(found) > 1 else (found[0][0] if found else "no value")
-            source = source_of(row["figure"], {netlist for _, _, netlist in found})
+            source = source_of(row["figure"], {netlist for _, _, netlist in found}, drawn)
             label = f"``{name}``" + (" (stretch)" if row.get("stretch") else "")
             lines += [f"   * - {label}", f"     - {number(min(every)) if every else ''}",
                       f"     - {number(typical)}", f"     - {number(max(every)) if every else ''}",
@@ -73,18 +74,19 @@ def table(pairs, run):
                       ""] + lines) + "\n"
 
 
-# benches of the whole IP, whose core is the drawn and extracted one
+# benches of the whole IP, whose core is the drawn and extracted one where the configuration gives
+# the core its extraction, and its schematic with the estimated wire loads elsewhere
 WHOLE_IP = {"osc", "bands", "restart", "start", "mc", "ends"}
 
 
-def source_of(figure, netlists):
+def source_of(figure, netlists, drawn):
     bench = figure.split(".")[0]
     if "layout" in netlists:
         return "extracted core alone"
     if bench == "model":
         return "model against extracted IP"
     if bench in WHOLE_IP:
-        return "extracted IP"
+        return "extracted IP" if drawn else "schematic IP"
     if bench == "stab":
         return "schematic pieces"
     return f"schematic, {bench} bench"

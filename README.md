@@ -172,8 +172,8 @@ capacitors were resized) and runs about four times faster.
 | VMID | input | mid-rail reference (gates only) |
 | VSET | input | amplitude set-point, VMID + 150 mV |
 | VTUNE | input | tuning voltage, 0.4 to 1.6 V |
-| OUTI | output | in-phase output, VMID + 150 mV peak |
-| OUTQ | output | quadrature output, lags OUTI by 90 deg |
+| OUTI | output | in-phase output, VMID + 150 mV peak; needs 2 pF to VSS, without a load the buffer rings |
+| OUTQ | output | quadrature output, lags OUTI by 90 deg; needs 2 pF to VSS, as OUTI |
 
 ## Blocks
 
