@@ -9,7 +9,8 @@ Block benches
 -------------
 
 Each block bench (quad, coa, tune, agc, outbuf) ran once at four crossings with ``make
-crossings`` at commit 42de67d, on the schematic netlists. The slow-and-cold run is ss_cold with
+crossings`` on the circuit of commit d78d45a, on the schematic netlists with their estimated wire
+loads. The slow-and-cold run is ss_cold with
 ``--at vdd=1.89``, the fast-and-hot run is ff_hot with ``--at vdd=1.71``, and the two passive
 crossings are corners of their own in ``build/crossings/crossings.toml``: ss at -20 C and 1.71 V
 with res and cap low, and ff at 85 C and 1.89 V with res and cap high.
@@ -33,45 +34,45 @@ with res and cap low, and ff at 85 C and 1.89 V with res and cap high.
      - **0.41**
      - **0.34**
    * - coa_gain (46 dB)
-     - **22.6**
-     - **29.5**
-     - **25.6**
-     - **26.3**
+     - **19.3**
+     - **25.5**
+     - **21.7**
+     - **23.0**
    * - coa_phase (10 deg)
-     - 5.7
-     - 5.2
-     - 5.2
-     - 5.6
+     - -2.8
+     - -6.2
+     - -4.2
+     - -4.8
    * - coa_current (15 uA)
      - 22.3
      - 29.8
      - 21.4
      - 30.7
    * - coa_thd (0.2%)
-     - 0.142
-     - 0.106
-     - 0.190
-     - 0.092
+     - 0.152
+     - 0.159
+     - 0.188
+     - 0.131
    * - coa_hd2 (2%)
-     - 0.82
-     - 0.88
+     - 0.77
+     - 0.92
      - 0.90
      - 0.83
    * - coa_balance (2%)
-     - -0.02
-     - -0.08
-     - 0.00
-     - -0.10
+     - -0.20
+     - -0.11
+     - -0.19
+     - -0.11
    * - tune_g_mid (14.1 to 22.3 uS)
-     - 16.4
-     - 20.9
-     - **23.9**
-     - 14.4
+     - 16.9
+     - 21.5
+     - **24.6**
+     - 14.8
    * - tune_headroom (1.61 V)
-     - 1.499
-     - 1.527
+     - 1.506
+     - 1.544
+     - 1.512
      - 1.501
-     - 1.490
    * - tune_vcm (0.45 to 0.6 V)
      - 0.525
      - 0.475
@@ -116,7 +117,7 @@ with res and cap low, and ff at 85 C and 1.89 V with res and cap high.
 Misses, in bold, are the same rows that miss at the sign-off's own corners (``quad_hd3`` and
 ``coa_gain``, both in ``signoff/pending``), and one that only a crossing shows:
 
-- ``tune_g_mid`` gives 23.9 uS with slow transistors and low passives, because Rt is low there.
+- ``tune_g_mid`` gives 24.6 uS with slow transistors and low passives, because Rt is low there.
   The locked corners tie res and cap to the transistors, so no sign-off row covers this case,
   and it is listed in ``signoff/pending`` as ``crossing-tune-low-passives``.
 
@@ -159,9 +160,9 @@ passives at 0.4 V is 18 mV above VC2.
 
 ``make crossings`` also starts the IP at six tuning voltages between the ends, 100 us each, at
 the same four crossings (``benches/sweep.sp``). Every run regulated: the cycle-by-cycle amplitude
-spreads by at most 0.95% over the last 10 cycles, OUTI lies between 135.7 and 143.5 mV and OUTQ
-between 144.1 and 164.8 mV. Frequency and the worse output's THD, from ``make crossings`` at
-commit 42de67d:
+spreads by at most 0.96% over the last 10 cycles, OUTI lies between 135.7 and 143.7 mV and OUTQ
+between 143.8 and 164.9 mV. Frequency and the worse output's THD, from ``make crossings`` on the
+circuit of commit d78d45a:
 
 .. list-table::
    :header-rows: 1
@@ -172,47 +173,53 @@ commit 42de67d:
      - ff, high, -20 C
      - ff, high, 85 C
    * - 0.5
-     - 0.883 MHz, 0.64%
-     - 0.920 MHz, 0.38%
-     - 0.499 MHz, 0.47%
-     - 0.492 MHz, 0.32%
+     - 0.881 MHz, 0.64%
+     - 0.918 MHz, 0.34%
+     - 0.494 MHz, 0.48%
+     - 0.487 MHz, 0.33%
    * - 0.6
-     - 1.006 MHz, 0.73%
-     - 1.052 MHz, 0.38%
-     - 0.576 MHz, 0.38%
-     - 0.570 MHz, 0.29%
+     - 1.013 MHz, 0.74%
+     - 1.059 MHz, 0.40%
+     - 0.577 MHz, 0.38%
+     - 0.571 MHz, 0.28%
    * - 0.8
-     - 1.233 MHz, 0.95%
-     - 1.296 MHz, 0.49%
-     - 0.726 MHz, 0.34%
-     - 0.719 MHz, 0.27%
+     - 1.254 MHz, 0.97%
+     - 1.319 MHz, 0.50%
+     - 0.737 MHz, 0.35%
+     - 0.731 MHz, 0.26%
    * - 1.0
-     - 1.434 MHz, **1.20%**
-     - 1.513 MHz, 0.62%
-     - 0.867 MHz, 0.38%
-     - 0.861 MHz, 0.38%
+     - 1.466 MHz, **1.24%**
+     - 1.548 MHz, 0.65%
+     - 0.888 MHz, 0.40%
+     - 0.882 MHz, 0.33%
    * - 1.2
-     - 1.612 MHz, **1.47%**
-     - 1.705 MHz, 0.79%
-     - 1.002 MHz, 0.47%
-     - 0.995 MHz, 0.34%
+     - 1.652 MHz, **1.54%**
+     - 1.748 MHz, 0.83%
+     - 1.031 MHz, 0.49%
+     - 1.023 MHz, 0.33%
    * - 1.4
-     - 1.769 MHz, **1.79%**
-     - 1.872 MHz, 0.98%
-     - 1.129 MHz, 0.56%
-     - 1.120 MHz, 0.38%
+     - 1.815 MHz, **1.91%**
+     - 1.920 MHz, **1.05%**
+     - 1.166 MHz, 0.59%
+     - 1.156 MHz, 0.40%
 
-With slow transistors and low passives the IP runs far above the band from VTUNE = 1.0 V up,
-and there the worse output's THD exceeds 1% at -20 C, and the quadrature error reaches 3.4 to
-5.0 deg (1.43 to 1.77 MHz). At the swept points inside the band the error lies between -2.3 and
-2.6 deg. The sign-off's band rows are not run at the crossings.
+With slow transistors and low passives the worse output's THD rises with frequency: at -20 C it
+is 0.97% at 1.254 MHz (VTUNE = 0.8 V), so at the top of the band it is within 1% by only 0.03
+points, and above the band it fails the THD row, 1.24% at 1.466 MHz and up to 1.91% at 1.815 MHz.
+The bands bench, run once at that crossing with ``signoff sim`` (through
+``build/crossings/crossings.toml``, which ``make crossings`` writes), gave 0.95% at 1.244 MHz,
+settled, at its top end. The
+quadrature error at the swept points inside the band lies between -2.29 and 1.85 deg, and
+reaches 2.72 deg at 1.254 MHz and 5.20 deg at 1.815 MHz, above the band. The sign-off's band
+rows are not judged at the crossings.
 
 Starts at the crossings, on the extracted core. The start and restart benches (VTUNE = 1.0 V)
-ran once at each passive crossing with ``signoff sim`` at commit 42de67d. Every start, EN
-toggle and supply dip regulated, within 14.1 to 19.3 us to half amplitude. The largest
-excursion of a core node from VCM after EN or a supply ramp was 163, 182, 107 and 130 mV
+ran once at each passive crossing with ``signoff sim`` on the circuit of commit d78d45a. Every
+start, EN toggle and supply dip regulated, within 14.0 to 19.1 us to half amplitude. The largest
+excursion of a core node from VCM after EN or a supply ramp was 167, 188, 107 and 131 mV
 (ss low -20 C, ss low 85 C, ff high -20 C, ff high 85 C), so at ss with low passives at 85 C it
 exceeds the 175 mV of the ``core_window`` row for a moment. The same decks at VTUNE = 0.4 V at
-ff with high passives and -20 C (hand runs) regulated after a supply ramp, an EN toggle and a
-dip within 29.6, 28.7 and 27.1 us, with an excursion of 189 mV at the release. Both misses are
-listed in ``signoff/pending`` as ``crossing-core-window``.
+ff with high passives and -20 C (hand runs at commit 42de67d, before the tuning law's change)
+regulated after a supply ramp, an EN toggle and a dip within 29.6, 28.7 and 27.1 us, with an
+excursion of 189 mV at the release. Both misses are listed in ``signoff/pending`` as
+``crossing-core-window``.
