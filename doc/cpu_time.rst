@@ -1,15 +1,17 @@
 Bench CPU time
 ==============
 
-The whole ``.ci/run`` on a fresh clone of commit 03b9896 (the core drawn and extracted, the other
-blocks as schematics, eight cores, no other simulation of ours beside it) took 10635 s of user
-time and 85 s of system time, that is 178.7 CPU-minutes, and 30 minutes 37 s of wall time. That
-is over the 120 CPU-minute budget. It builds the netlists, the model and the layout, and runs
-``signoff run`` on ``signoff/core.toml`` (DRC, LVS, extraction, the core bench and the fault F3,
-about 3 CPU-minutes, KLayout's DRC on one thread), on ``signoff/crossings.toml`` (the ends bench
-at four crossings, 584 s) and on ``signoff/roscoa.toml``. The table gives, for each bench of the
-last, the wall time from each run's first file to its last, added up over the runs of that bench.
-With one ngspice thread a run this is close to its CPU time.
+The whole ``.ci/run`` on a fresh clone of commit 96826b9 (the core drawn and extracted, the other
+blocks as schematics with their estimated wire loads, eight cores, no other simulation of ours
+beside it) took 12716 s of user time and 95 s of system time, that is 213.5 CPU-minutes, and 35
+minutes 10 s of wall time. That is over the 120 CPU-minute budget. It builds the netlists, the
+model and the layout, checks the wire loads against the layout, and runs ``signoff run`` on
+``signoff/core.toml`` (DRC, LVS, extraction, the core bench and the fault F3, about 3
+CPU-minutes, KLayout's DRC on one thread), on ``signoff/crossings.toml`` (the ends bench at four
+crossings, 591 s), on ``signoff/roscoa.toml`` and on ``signoff/roscoa_schematic.toml`` (the mc
+bench on the schematic IP, 30 samples of 80 us, 2527 s). The table gives, for each bench of
+``signoff/roscoa.toml``, the wall time from each run's first file to its last, added up over the
+runs of that bench. With one ngspice thread a run this is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -19,44 +21,54 @@ With one ngspice thread a run this is close to its CPU time.
      - seconds, summed
    * - mc
      - 30 samples at tt, 80 us each
-     - 2653
+     - 2595
    * - bands
      - 5 corners, two 40 us searches and two 120 us settled runs each
-     - 2259
+     - 1749
+   * - osc
+     - 5 corners, 120 + 100 + 70 us
+     - 1254
    * - model
      - 5 corners: the quad, tune, agc, outbuf and coa block runs, the whole IP's operating
        point, 80 + 55 + 60 us of the whole IP and the same on the model
-     - 1161
+     - 1030
    * - restart
      - 5 corners, two 90 us runs
-     - 1066
-   * - osc
-     - 5 corners, 120 + 100 + 70 us
-     - 1034
+     - 824
    * - start
      - 5 corners, 20 us after EN and a 60 us supply ramp
-     - 351
+     - 413
    * - coa
      - 5 corners, AC, two DC points and a distortion transient
-     - 335
+     - 397
    * - stab
      - 5 corners, one operating point and 38 ac runs each
-     - 254
+     - 288
    * - agc, outbuf, tune, quad
      - 5 corners each
-     - 66
+     - 63
    * - faults (F1, F2)
      - the netlists and layout rebuilt and the coa bench at 5 corners with F1; the stab bench
        at 5 corners with F2
-     - 163 (wall, in parallel)
+     - 168 (wall, in parallel)
 
-Every bench of the whole IP took 1.3 to 1.8 times as long as in the run of f1001a8 below,
-which met 120 minutes with 105.6. The clamp change of 42de67d does not explain it: the osc bench
+The mc bench on the schematic IP costs as much as on the extracted core, about 84 s a sample, and
+it added about 42 CPU-minutes to the whole run. The COA's wire loads took the coa bench from 335
+to 397 s and the stab bench from 254 to 288 s. The run of commit e2643f0 before the tuning law's
+change took 199.5 CPU-minutes with other simulations of ours beside it for part of the time.
+
+The whole ``.ci/run`` on a fresh clone of commit 03b9896 took 10635 s of user time and 85 s of
+system time, that is 178.7 CPU-minutes, and 30 minutes 37 s of wall time, with mc at 2653 s,
+bands 2259, model 1161, restart 1066, osc 1034, start 351, coa 335, stab 254 and the small
+block benches 66, and the crossings configuration 584 s.
+
+In the run of 03b9896 every bench of the whole IP took 1.3 to 1.8 times as long as in the run
+of f1001a8 below, which met 120 minutes with 105.6. The clamp change of 42de67d does not explain it: the osc bench
 at tt, run side by side on the circuits of 03b9896 and of 0aad65d (before the change, the
 circuit of f1001a8), took 297 and 304 s, where the same bench had taken 120 to 141 s in earlier
 runs. The host ran the same circuit about twice as slowly on this day; its load from outside
-these runs was not measured. The crossings configuration
-added 584 s, about 10 CPU-minutes, to this run.
+these runs was not measured. The run of 96826b9 took about as long bench by bench (osc 1254 s,
+bands 1749 s).
 
 The whole ``.ci/run`` on a fresh clone of commit f1001a8 took 6295 s of user time and 40 s of
 system time, that is 105.6 CPU-minutes, and 16 minutes 51 s of wall time, with mc at 1528 s,

@@ -130,10 +130,10 @@ The whole IP at the passive crossings
 crossings of passives against transistors: ss at 1.71 V with res and cap low and ff at 1.89 V
 with res and cap high, each at -20 and 85 C (``ss_cold_low_rc``, ``ss_hot_low_rc``,
 ``ff_cold_high_rc``, ``ff_hot_high_rc``). Its ends bench starts the IP from EN at VTUNE = 0.4 V
-for 100 us and at 1.6 V for 70 us with the osc bench's sources and loads, and its rows hold the
-worse output's amplitude over the last 10 cycles to 120 to 180 mV at both ends. CI runs it with
-the other configurations. In the whole sign-off run of commit 03b9896 (``.ci/run`` on a fresh
-clone), with the frequencies that the bench prints beside the rows:
+for 100 us and at 1.6 V for 70 us with the osc bench's sources and loads. Its rows hold the
+worse output's amplitude over the last 10 cycles to 120 to 180 mV at both ends, the frequency at
+0.4 V to at most 0.8 MHz and that at 1.6 V to at least 1.25 MHz. CI runs it with the other
+configurations. In the whole sign-off run of commit 96826b9 (``.ci/run`` on a fresh clone):
 
 .. list-table::
    :header-rows: 1
@@ -142,21 +142,22 @@ clone), with the frequencies that the bench prints beside the rows:
      - VTUNE = 0.4 V
      - VTUNE = 1.6 V
    * - ss, low passives, -20 C
-     - 0.753 MHz, 137.2 mV
-     - 1.905 MHz, 142.4 mV
+     - 0.741 MHz, 137.1 mV
+     - 1.954 MHz, 142.7 mV
    * - ss, low passives, 85 C
-     - 0.780 MHz, 140.1 mV
-     - 2.015 MHz, 144.1 mV
+     - 0.768 MHz, 140.1 mV
+     - 2.065 MHz, 143.9 mV
    * - ff, high passives, -20 C
-     - 0.418 MHz, 165.6 mV
-     - 1.250 MHz, 163.1 mV
+     - 0.407 MHz, 165.8 mV
+     - 1.292 MHz, 163.1 mV
    * - ff, high passives, 85 C
-     - 0.412 MHz, 138.8 mV
-     - 1.237 MHz, 142.7 mV
+     - 0.402 MHz, 138.8 mV
+     - 1.278 MHz, 142.9 mV
 
-The cycle-by-cycle amplitude spreads by at most 1.6% over the last 10 cycles of each run. The
-agc's high clamp holds VG4 at most halfway from VC2 to VC1, which with fast transistors and high
-passives at 0.4 V is 18 mV above VC2.
+The cycle-by-cycle amplitude spreads by at most 1.7% over the last 10 cycles of each run. The
+agc's high clamp holds VG4 at most halfway from VC2 to VC1. The band's ends keep 4.0% of room at
+the bottom (slow transistors, low passives, 85 C) and 2.3% at the top (fast transistors, high
+passives, 85 C).
 
 ``make crossings`` also starts the IP at six tuning voltages between the ends, 100 us each, at
 the same four crossings (``benches/sweep.sp``). Every run regulated: the cycle-by-cycle amplitude

@@ -47,7 +47,7 @@ Pins
      - in
      - 1.71
      - 1.89
-     - supply, 719 uA at tt (whole sign-off run of 03b9896, extracted IP)
+     - supply, 719 uA at tt (whole sign-off run of 96826b9, extracted IP)
    * - VSS
      - ground
      - in
@@ -148,17 +148,19 @@ Rows not met
 ------------
 
 These rows stand in ``signoff/pending`` with their figures and reasons. The figures below are
-those of the whole sign-off run of 03b9896 (extracted IP, block benches on the schematic):
+those of the whole sign-off run of 96826b9 (extracted IP, block benches on the schematic with
+their estimated wire loads):
 
-- ``thd_mismatch``: under mismatch at tt, 14 of 30 samples exceed 1% THD, up to 5.04%, nearly
-  all HD2 of the core's differential nodes. The corners without mismatch stay within 0.77%.
+- ``thd_mismatch``: under mismatch at tt, 14 of 30 samples exceed 1% THD, up to 4.92%, nearly
+  all HD2 of the core's differential nodes. The corners without mismatch stay within 0.78%.
 - ``quad_hd3``: 0.34 to 0.41% HD3 in one quad at 75 mV a side against its 0.2% share. The
   output THD at the corners still meets 1%.
-- ``coa_gain``: 22.3 to 29.6 dB at 1.25 and 1.4 MHz against the 46 dB budgeted. The phase lead
+- ``coa_gain``: 19.0 to 25.6 dB at 1.25 and 1.4 MHz against the 46 dB budgeted. The phase lead
   in the integrator takes out the quadrature error that the gain was budgeted for.
-- ``model_agreement``: the Verilog-A model agrees with the transistors within 1.89% at tt,
-  ss_cold, ss_hot and ff_cold, and runs up to 3.19% fast at ff_hot (see Model below).
-- ``quadrature_mismatch_2deg`` (stretch): -3.85 to 3.73 deg, mean +- 3 sigma, against 2 deg.
+- ``model_agreement``: the Verilog-A model agrees with the transistors within 2.02% at tt,
+  ss_cold, ss_hot and ff_cold, and runs up to 3.32% fast at ff_hot (see Model below).
+- ``quadrature_mismatch_2deg`` (stretch): -3.87 to 3.86 deg, mean +- 3 sigma, against 2 deg
+  (-3.36 to 3.36 deg on the schematic).
 
 Typical curves
 --------------
@@ -209,7 +211,7 @@ last on each COA carved out of the extracted core, and reads VCM from the whole 
 operating point. It prints the fitted parameters as ``fit_*`` figures and the worst frequency
 error against short transistor runs at VTUNE = 0.4, 1.0 and 1.6 V as ``f_err_pct``.
 
-The fitted parameters at each corner, from the whole sign-off run of commit 03b9896 (model
+The fitted parameters at each corner, from the whole sign-off run of commit 96826b9 (model
 bench, block runs on the schematic cells, COAs and wiring from the extracted core):
 
 .. list-table::
@@ -222,11 +224,11 @@ bench, block runs on the schematic cells, COAs and wiring from the extracted cor
      - ss_hot
      - ff_cold
    * - ``f_err_pct``, worst of 0.4, 1.0, 1.6 V (%)
-     - 1.17
-     - 1.89
-     - 3.19
-     - 1.63
-     - 0.92
+     - 1.28
+     - 2.02
+     - 3.32
+     - 1.76
+     - 1.03
    * - COA1 gain at 1.25 MHz (dB)
      - 22.96
      - 20.25
@@ -270,17 +272,17 @@ bench, block runs on the schematic cells, COAs and wiring from the extracted cor
      - 89
      - 172
    * - V0 (V)
-     - -0.075
-     - -0.075
-     - -0.076
-     - -0.079
-     - -0.074
+     - -0.034
+     - -0.036
+     - -0.033
+     - -0.040
+     - -0.031
    * - Rt with the 10 kohm source (kohm)
-     - 586
-     - 630
-     - 537
-     - 678
+     - 546
+     - 587
      - 501
+     - 633
+     - 467
    * - VCM / VMID in the IP
      - 0.573
      - 0.573

@@ -35,50 +35,61 @@ gain and the drawn core's wiring take away. A supply monitor restarts the delaye
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/roscoa.toml` that `.ci/run` made on
-a fresh clone of commit 03b9896 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
+a fresh clone of commit 96826b9 (its `spec/table.md` and `spec/values.csv`), with ngspice and the
 kit's combined models. The core is simulated as drawn and extracted (`layout/extract.tcl`), the
 other blocks as schematics, except in the stab bench, which rebuilds the core from its schematic
 pieces to cut its loops, and in the block benches (quad, coa, tune, outbuf, agc). Each row gives
 its worst value over the five corners and the corner where it lies; the mismatch rows are 30
-samples at tt. The last column gives the worst value on the schematic core, from the run of
-commit 8b09e08 before the core was drawn (2 pF capacitors, 3 kohm lead, 5 kohm hold, no trim
-resistor).
+samples at tt. The last column is on schematic transistors, every block and the core too on its
+schematic with the drawn core's estimated wire loads, from `signoff run
+signoff/roscoa_schematic.toml` in the same CI run. That configuration runs the mc bench alone, so
+the other rows of the whole IP have no schematic figure there (not run); the block benches and
+the stab bench run on the schematic in both (same).
 
 | row | limit | worst, extracted core (corner) | met | schematic core |
 |---|---|---|---|---|
-| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.150 MHz (tt) | yes | 1.157 MHz |
-| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.358 MHz (ff_cold) | yes | 1.438 MHz |
-| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.684 MHz (ff_cold) | yes | 0.690 MHz |
-| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.312 MHz (ss_cold) | yes | 1.379 MHz |
-| `quadrature` | -3 to 3 deg | -1.13 deg (ss_hot) | yes | 0.21 deg |
-| `thd`, worse output | at most 1% | 0.77% (ff_cold) | yes | 0.56% |
-| `amplitude`, worse output | 120 to 180 mV | 135.4 mV (ss_cold) | yes | 140.1 mV |
-| `supply` | at most 800 uA | 719 uA (tt) | yes | 708 uA |
-| `startup_amplitude` (stretch) | at most 30 us | 24.9 us (ss_cold) | yes | 25.0 us |
-| `stability`, worst loop (schematic pieces) | at least 45 deg | 54.6 deg (ff_cold) | yes | 54.6 deg |
-| `agc_settled` | at most 2% | 0.07% (ff_cold) | yes | 0.07% |
-| `startup` | at most 10 us | 3.49 us (ss_hot) | yes | 3.34 us |
-| `startup_oscillation` | at most 50 us | 21.6 us (ss_cold) | yes | 23.1 us |
-| `restart_toggle`, EN low 5 us | at most 50 us | 20.7 us (ss_hot) | yes | 23.9 us |
-| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 19.5 us (ss_hot) | yes | 23.1 us |
-| `core_window`, core nodes from VCM in a start | at most 175 mV | 162.2 mV (ff_hot) | yes | 142.2 mV |
-| `tune_startup`, fall of VC1 | at most 100 mV | 11.0 mV (ss_hot) | yes | 10.8 mV |
-| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 133.7 mV (ss_cold) | yes | 139.0 mV |
-| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.798 to 0.808, 1.247 to 1.258 MHz | yes | 0.787, 1.270 MHz |
-| `band_quadrature`, band ends | -3 to 3 deg | -1.27 deg (ss_hot) | yes | -1.21 deg |
-| `band_thd`, band ends | at most 1% | 0.92% (ss_cold) | yes | 0.68% |
-| `band_amplitude`, band ends | 120 to 180 mV | 135.0 mV (ss_cold) | yes | 140.0 mV |
-| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.85 to 3.73 deg | yes | -1.76 to 1.48 deg |
-| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.85 to 3.73 deg | no | -1.76 to 1.48 deg |
-| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -12.2 to 12.3 mV, -11.2 to 9.8 mV | yes | -12.2 to 7.8, -9.1 to 7.8 mV |
-| `mc_amplitude` | 120 to 180 mV | 122.9 to 175.9 mV | yes | 121.0 to 166.6 mV |
-| `thd_mismatch`, worse output | at most 1% | 0.57 to 5.04%, 14 of 30 above 1% | no | 0.25 to 1.98% |
-| `coa_gain` (block bench) | at least 46 dB | 22.3 dB (ss_cold) | no | same |
-| `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.15%, 0.92%, -0.08% | yes | same |
+| `function_tt`, f at VTUNE = 1.0 V | 0.8 to 1.25 MHz | 1.178 MHz (tt) | yes | not run |
+| `function`, f at VTUNE = 1.0 V | 0.6 to 1.6 MHz | 1.388 MHz (ff_cold) | yes | not run |
+| `tuning_low`, f at 0.4 V | at most 0.8 MHz | 0.667 MHz (ff_cold) | yes | not run |
+| `tuning_high`, f at 1.6 V | at least 1.25 MHz | 1.354 MHz (ss_cold) | yes | not run |
+| `quadrature` | -3 to 3 deg | 1.16 deg (ff_cold) | yes | not run |
+| `thd`, worse output | at most 1% | 0.78% (ff_cold) | yes | not run |
+| `amplitude`, worse output | 120 to 180 mV | 135.4 mV (ss_cold) | yes | not run |
+| `supply` | at most 800 uA | 719 uA (tt) | yes | not run |
+| `startup_amplitude` (stretch) | at most 30 us | 24.7 us (ss_cold) | yes | not run |
+| `stability`, worst loop (schematic pieces) | at least 45 deg | 49.4 deg (ff_hot) | yes | same |
+| `agc_settled` | at most 2% | 0.07% (ss_hot) | yes | not run |
+| `startup` | at most 10 us | 3.52 us (ss_hot) | yes | not run |
+| `startup_oscillation` | at most 50 us | 21.4 us (ss_cold) | yes | not run |
+| `restart_toggle`, EN low 5 us | at most 50 us | 20.6 us (ss_hot) | yes | not run |
+| `restart_dip`, supply at 1.2 V for 2 us | at most 50 us | 19.4 us (ss_hot) | yes | not run |
+| `core_window`, core nodes from VCM in a start | at most 175 mV | 165.5 mV (ff_hot) | yes | not run |
+| `tune_startup`, fall of VC1 | at most 100 mV | 10.7 mV (ss_hot) | yes | not run |
+| `amplitude_ends`, 0.4 and 1.6 V | 120 to 180 mV | 133.7 mV (ss_cold) | yes | not run |
+| `band_frequency_low`, `_high` | 0.8, 1.25 MHz within 2% | 0.798 to 0.808, 1.248 to 1.263 MHz | yes | not run |
+| `band_quadrature`, band ends | -3 to 3 deg | -1.27 deg (ss_hot) | yes | not run |
+| `band_thd`, band ends | at most 1% | 0.93% (ss_cold) | yes | not run |
+| `band_amplitude`, band ends | 120 to 180 mV | 135.0 mV (ss_cold) | yes | not run |
+| `quadrature_mismatch`, mean +- 3 sigma | -4 to 4 deg | -3.87 to 3.86 deg | yes | -3.36 to 3.36 deg |
+| `quadrature_mismatch_schematic`, mean +- 3 sigma, schematic transistors | -4 to 4 deg | schematic row | yes | -3.36 to 3.36 deg |
+| `quadrature_mismatch_2deg` (stretch) | -2 to 2 deg | -3.87 to 3.86 deg | no | -3.36 to 3.36 deg |
+| `offset_i`, `offset_q`, mean +- 3 sigma | -15 to 15 mV | -12.2 to 12.3 mV, -11.3 to 9.8 mV | yes | -9.8 to 7.7, -10.8 to 7.5 mV |
+| `mc_amplitude` | 120 to 180 mV | 122.9 to 175.9 mV | yes | 125.4 to 175.1 mV |
+| `thd_mismatch`, worse output | at most 1% | 0.57 to 4.92%, 14 of 30 above 1% | no | 0.27 to 4.12%, 15 of 30 above 1% |
+| `coa_gain` (block bench) | at least 46 dB | 19.0 dB (ss_cold) | no | same |
+| `coa_thd`, `coa_hd2`, `coa_balance` (block bench) | 0.2%, 2%, 2% | 0.18%, 0.95%, -0.21% | yes | same |
 | `quad_hd3` (block bench) | at most 0.2% | 0.41% (ss_cold) | no | same |
 | `outbuf_thd`, `outbuf_gain` (block bench) | 0.1%, 2% | 0.064%, 0.38% (ff_cold) | yes | same |
 | `agc_amplitude`, `agc_ripple` (block bench) | 139.5 to 160.5 mV, 0.8 mV | 143.8 mV (ss_hot), 0.26 mV | yes | same |
-| `model_agreement`, Verilog-A model against the IP | at most 3% | 3.19% (ff_hot); 0.92 to 1.89% elsewhere | no | not run |
+| `model_agreement`, Verilog-A model against the IP | at most 3% | 3.32% (ff_hot); 1.03 to 2.02% elsewhere | no | not run |
+
+The block benches and the stab bench simulate the COA and its conveyors with the estimated wire
+loads of the drawn core (`tools/wireloads.py`); with them the coa bench's gain at 1.25 to 1.4 MHz
+is 19.0 to 25.6 dB in this run, where it was 22.3 to 29.6 dB without them (CI run of 03b9896).
+With those loads the schematic IP agrees with the extracted one at tt: over the 30 mismatch
+samples of this run its frequency averages 1.169 against 1.157 MHz and its quadrature error 0.00
+against -0.01 deg, with a sigma of 1.12 against 1.29 deg; without mismatch, 1.167 against 1.150 MHz and -0.46 against -0.03 deg (hand
+runs of the mc deck at commit 252c24c, before the tuning law's change).
 
 `signoff run signoff/core.toml` in the same CI run passed DRC, LVS, extraction, its
 `core_supply` row (the core at its operating point, at most 570 uA) and the fault F3, and ended
@@ -86,9 +97,10 @@ SIGNOFF PASS. The drawn core needed four repairs that its schematic runs had not
 units of 10 um (the wiring took 14% off the frequency), a phase lead of 11.4 kohm, about
 100 kohm in series with each trim capacitor (the hold loop fell into a limit cycle at
 VTUNE = 0.4 V) and a hold of about 3 kohm (`doc/failures.rst`, findings 30 to 41 of
-`doc/design_review.rst`). The quadrature under mismatch is met only just: on the extracted core
-its sigma is 1.3 deg, twice the schematic's, and a change to the drawn core reorders the netlist,
-so the same seeds draw another set of samples (4.41 deg in the run before the last lead change).
+`doc/design_review.rst`). The quadrature under mismatch is met only just on the extracted core
+(sigma 1.29 deg, against 1.12 deg on the schematic), and a change to the drawn core reorders the
+netlist, so the same seeds draw another set of samples (4.41 deg in the run before the last lead
+change).
 Under mismatch the THD is nearly all HD2 from the core's own nodes,
 which the corners without mismatch do not show: the quads' common-mode current at 2f reaches
 the COA inputs, and mismatch between the two input conveyors turns a few percent of it into
@@ -99,8 +111,8 @@ mirror drawn 10% narrow, in schematic and layout) fails `coa_balance`, as they m
 
 The Verilog-A model (`model/roscoa.va`) is fitted at each corner by the model bench from the
 quad, tune, agc, outbuf and coa benches, the last on each COA carved out of the extracted core,
-and compared with the whole IP at VTUNE = 0.4, 1.0 and 1.6 V. It agrees within 1.9% at four
-corners and runs 1.2 to 3.2% fast at ff_hot, so `model_agreement` stays open after three attempts
+and compared with the whole IP at VTUNE = 0.4, 1.0 and 1.6 V. It agrees within 2.02% at four
+corners and runs 1.4 to 3.3% fast at ff_hot, so `model_agreement` stays open after three attempts
 (`doc/failures.rst`). Under F1 the model bench at tt fits a COA gain of 22.36 dB at 1.25 MHz
 against 22.96 dB, and a unity-gain frequency of 16.6 against 17.8 MHz (hand run of the bench of
 commit c14f8ed with the F1 patch). The tuning curve at every corner and 2 ms spectra at tt come
@@ -108,18 +120,21 @@ from the model (`make records`), and `doc/datasheet.rst` gives every figure with
 
 `signoff run signoff/crossings.toml` in the same CI run ended SIGNOFF PASS: with slow
 transistors and low passives and with fast transistors and high passives, each at -20 and 85 C,
-the whole IP regulates at VTUNE = 0.4 V (137.2 to 165.6 mV on the worse output) and at 1.6 V
-(142.4 to 163.1 mV), the core as drawn and extracted. For that the agc's high clamp compares VG4
-with a point halfway between VC1 and VC2 taken through matched followers, because with fast
-transistors and high passives VC1 - VC2 is only 37 mV at 0.4 V (`doc/failures.rst`).
+the whole IP regulates at VTUNE = 0.4 V (137.1 to 165.8 mV on the worse output) and at 1.6 V
+(142.7 to 163.1 mV), the core as drawn and extracted, and the band's ends are covered there: at
+most 0.768 MHz at 0.4 V (slow transistors, low passives, 85 C) and at least 1.278 MHz at 1.6 V
+(fast transistors, high passives, 85 C). For that the tuning law puts its zero near ground (Ru at
+Rt / 5), and the agc's high clamp compares VG4 with a point halfway between VC1 and VC2 taken
+through matched followers, because with fast transistors and high passives VC1 - VC2 is only
+about 37 mV at 0.4 V (`doc/failures.rst`). With slow transistors and low passives at -20 C the
+worse output's THD is within 1% by only 0.03 points at the top of the band and fails the THD row
+above it (`doc/crossings.rst`, listed in `signoff/pending`).
 `doc/crossings.rst` gives the whole IP over VTUNE and the block benches at the crossings.
 
-The whole `.ci/run` took 178.7 CPU-minutes (10635 s of user time and 85 s of system time) and
-31 minutes of wall time on eight cores, with no other simulation of ours beside it, which is
-over the 120 CPU-minute budget. The crossings configuration took about 10 of them. The osc bench
-at tt took the same 5 minutes on the circuit of 03b9896 and on that of 0aad65d, before the
-clamp change, run side by side, against 120 to 140 s in earlier runs, so most of the rise is the host's
-speed on this day (`doc/cpu_time.rst`). `signoff/pending` lists every open row
+The whole `.ci/run` took 213.5 CPU-minutes (12716 s of user time and 95 s of system time) and
+35 minutes of wall time on eight cores, with no other simulation of ours beside it, which is
+over the 120 CPU-minute budget. The mc bench on the schematic configuration took about 42 of
+them and the crossings configuration about 10 (`doc/cpu_time.rst`). `signoff/pending` lists every open row
 with its figures.
 
 ![OUTI and OUTQ at tt](doc/osc_tt.png)
