@@ -488,7 +488,7 @@ PROBLEMS = (r"^Error", r"\berror\b.*\bsingular\b", r"Transient op", r"simulation
 
 
 def run_ngspice(deck, folder, name, problems=PROBLEMS, environment=None):
-    path = os.path.join(folder, f"{name}.sp")
+    path = os.path.abspath(os.path.join(folder, f"{name}.sp"))
     with open(path, "w") as handle:
         handle.write(deck)
     log_path = os.path.join(folder, f"{name}.log")

@@ -166,29 +166,29 @@ Typical curves
 --------------
 
 OUTI and OUTQ at tt and VTUNE = 1.0 V, with their spectrum over 20 cycles (osc bench,
-extracted core, ``make sim``):
+extracted core, ``make sim`` on the circuit of commit 96826b9):
 
 .. image:: osc_tt.png
 
-Start-up from EN at tt (osc bench, extracted core, ``make sim``). Both outputs start at ground,
-swing up to about VMID + 0.85 V while the output buffers' servos settle, and sit at VMID from
-about 8 us. The delayed enable releases the core about 13 us after EN, and the amplitude settles
+Start-up from EN at tt (osc bench, extracted core, ``make sim`` on the circuit of commit
+96826b9). Both outputs start at ground, swing up to about VMID + 0.85 V while the output
+buffers' servos settle, and sit at VMID from about 8 us. The delayed enable releases the core about 13 us after EN, and the amplitude settles
 within 25 us:
 
 .. image:: startup_tt.png
 
 Tuning curve at every corner, 0.4 to 1.6 V in 50 mV steps, from the Verilog-A model fitted at
-each corner (``make records`` at commit cee11d7, table in ``tuning_curve.csv``). The model runs
-up to 1.9% fast at four corners and up to 3.2% fast at ff_hot, more so at high VTUNE, so the
-dotted band limits are read against the transistor figures in the table above:
+each corner (``make records`` on the circuit of commit 96826b9, table in ``tuning_curve.csv``).
+The model runs up to 2.0% fast at four corners and up to 3.3% fast at ff_hot, more so at high
+VTUNE, so the dotted band limits are read against the transistor figures in the table above:
 
 .. image:: tuning_curve.png
 
-Spectra over 2 ms at tt, VTUNE = 0.4, 1.0 and 1.6 V, from the model (``make records`` at commit
-cee11d7; THD and the largest spur up to the ninth harmonic in ``spectra_tt.csv``). The model
-carries the quads' third-order residual and the COAs' output limit, not the transistors' HD2
-under mismatch, so its THD (0.13 to 0.24%, the largest spur the third harmonic at -53 to
--58 dBc) is a floor:
+Spectra over 2 ms at tt, VTUNE = 0.4, 1.0 and 1.6 V, from the model (``make records`` on the
+circuit of commit 96826b9; THD and the largest spur up to the ninth harmonic in
+``spectra_tt.csv``). The model carries the quads' third-order residual and the COAs' output
+limit, not the transistors' HD2 under mismatch, so its THD (0.12 to 0.22%, the largest spur the
+third harmonic at -53 to -58 dBc) is a floor:
 
 .. image:: spectra_tt.png
 
@@ -312,8 +312,8 @@ Integration
   VSET - VMID. Drive it from VMID plus 150 mV through up to 10 kohm.
 - **VTUNE** drives Rt, which carries only part of the reference current (Ru feeds the rest from
   the tune cell's AP node), so its source resistance moves the frequency by less than its share
-  of Rt. Every figure here is with the benches' 10 kohm of source. Keep it within 0.4 to 1.6 V. A step of VTUNE while running moves the
-  amplitude for a while; no bench characterises it yet.
+  of Rt. Every figure here is with the benches' 10 kohm of source. Keep it within 0.4 to 1.6 V.
+  A step of VTUNE while running moves the amplitude for a while; no bench characterises it yet.
 - **IBIAS** takes 10 uA into the pin from a current source; every bias scales with it.
 - **Loads.** Each output needs 2 pF to VSS: that is the load on which the output buffers'
   stability is shown (stab and outbuf benches), and every bench runs with it. With no load the

@@ -368,6 +368,11 @@ Benches
   irregular bursts, and the frequency of three of their crossings was printed. Fix: the
   measurement refuses a window whose periods spread by more than 2%, and the band-end figure is
   then printed as nan, which fails its row.
+- **make records wrote no tuning point and no spectrum.** The shared ngspice runner of the stab
+  bench started ngspice in the run folder with the deck's path relative to the project, which
+  only an absolute folder survives; the model bench passes one, ``tools/records.py`` did not, so
+  every record since the two were joined said "No such file or directory". Fix: the runner
+  passes the deck's absolute path.
 
 outbuf
 ------
