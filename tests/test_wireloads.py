@@ -64,10 +64,7 @@ def test_rewriting_is_stable(tmp_path, monkeypatch):
     loads = wireloads.wire_loads(str(CASE), "layout/core.tcl", 5e-15)
     texts = []
     for _ in range(2):
-        for cell, path in wireloads.SPICE_TARGETS.items():
-            wireloads.write_spice(str(tmp_path / path), wireloads.lines(loads.get(cell, {})))
-        for cell, path in wireloads.SCHEMATIC_TARGETS.items():
-            wireloads.write_schematic(str(tmp_path / path), wireloads.lines(loads.get(cell, {})))
+        wireloads.write_all(loads, str(tmp_path))
         texts.append([(tmp_path / path).read_text() for path in wireloads.SPICE_TARGETS.values()]
                      + [(tmp_path / path).read_text() for path in wireloads.SCHEMATIC_TARGETS.values()])
     assert texts[0] == texts[1]

@@ -21,8 +21,13 @@ import argparse
 import collections
 import os
 import re
+import sys
 
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from model import number  # noqa: E402
+from stab import read_cells  # noqa: E402
+
 SUPPLIES = ("VDD", "VSS")
 SPICE_TARGETS = {"core": "spice/core.spice", "coa": "spice/coa.spice", "servo": "cells/servo.cir"}
 SCHEMATIC_TARGETS = {"doccii": "cells/doccii.sch", "cmfb": "cells/cmfb.sch"}
@@ -31,17 +36,6 @@ NOTE = ("* written by tools/wireloads.py (make wireloads) from the drawn core's 
         "* estimated wire loads of the schematic, kept out of LVS; generated, not typed")
 SCH_NOTE = ("WIRE LOADS: written by tools/wireloads.py (make wireloads) from the drawn core's extraction,\n"
             "the estimated wire loads of the schematic, kept out of LVS; generated, not drawn by hand")
-
-
-def value(text):
-    number = re.match(r"([0-9.eE+-]+)([fpnu]?)", text)
-    return float(number.group(1)) * UNIT[number.group(2)]
-
-
-def subckt_ports(path, name):
-    text = open(path).read().replace("\n+", " ")
-    line = re.search(rf"(?mi)^\.subckt\s+{name}\s+(.*)$", text)
-    return line.group(1).split()
 
 
 def instances(core_tcl):
@@ -60,11 +54,11 @@ def instances(core_tcl):
 
 def coa_instances():
     """COA number -> {core net: COA pin}, from the XCOA lines of spice/core.spice"""
-    pins = subckt_ports("spice/coa.spice", "coa")
+    pins = read_cells(open("spice/coa.spice").read())["coa"]["ports"]
     found = {}
-    for line in open("spice/core.spice"):
+    for line in read_cells(open("spice/core.spice").read())["core"]["body"]:
         words = line.split()
-        if words and re.match(r"XCOA\d$", words[0]):
+        if re.match(r"XCOA\d$", words[0]):
             found[words[0][4:]] = dict(zip(words[1:1 + len(pins)], pins))
     return found
 
@@ -111,7 +105,7 @@ def wire_loads(extracted, core_tcl, threshold):
         if not line.startswith("C"):
             continue
         _, a, b, size = line.split()[:4]
-        farads = value(size)
+        farads = number(size)
         if a in SUPPLIES and b in SUPPLIES:
             continue
         ends = [(net, owner.scope(net)) for net in (a, b) if net not in SUPPLIES]
@@ -198,6 +192,14 @@ def write_schematic(path, cell_lines):
     open(path, "w").write("\n".join(out) + "\n")
 
 
+def write_all(loads, root):
+    """Rewrite the wire loads of every file under root."""
+    for cell, path in SPICE_TARGETS.items():
+        write_spice(os.path.join(root, path), lines(loads.get(cell, {})))
+    for cell, path in SCHEMATIC_TARGETS.items():
+        write_schematic(os.path.join(root, path), lines(loads.get(cell, {})))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("extracted")
@@ -206,10 +208,7 @@ def main():
     parser.add_argument("--root", default=".", help="folder holding the files to rewrite")
     options = parser.parse_args()
     loads = wire_loads(options.extracted, options.core_tcl, options.threshold * 1e-15)
-    for cell, path in SPICE_TARGETS.items():
-        write_spice(os.path.join(options.root, path), lines(loads.get(cell, {})))
-    for cell, path in SCHEMATIC_TARGETS.items():
-        write_schematic(os.path.join(options.root, path), lines(loads.get(cell, {})))
+    write_all(loads, options.root)
     for cell in sorted(set(loads) - set(SPICE_TARGETS) - set(SCHEMATIC_TARGETS)):
         print(f"wireloads.py: the nets of {cell} take no wire loads")
 
